@@ -6,8 +6,11 @@ Xbias vbg vcm ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 iamp it0 it1 it2 it3 
 
 * THD
 Xthd tip tin top ton top ton vcm vf c0 c1 c2 ib0 vdd 0 amaf_gm
-XRtp top vcm 0 rppd w=1u l=3.4u b=0 m=1
-XRtn ton vcm 0 rppd w=1u l=3.4u b=0 m=1
+* The loads return to a copy of vcm: the bias's own vcm is a high-impedance node, and load
+* current into it moved the cell's reference with corner and mismatch.
+Evcm vcml 0 vcm 0 1
+XRtp top vcml 0 rppd w=1u l=3.4u b=0 m=1
+XRtn ton vcml 0 rppd w=1u l=3.4u b=0 m=1
 Ctp top 0 0.2p
 Ctn ton 0 0.2p
 Bsp sp 0 V = v(vcm) + amp*sin(6.283185307e6*time)
