@@ -58,7 +58,7 @@ foreach vf 1.5 1.9 2.3
     ac lin 1 5.5e6 5.5e6
     let vdiff = v(pop)-v(pon)
     wrdata gm_band_{$cd}_{$vf}.txt vdiff
-    tran 2n 5u 3u 2n
+    tran 2n 2.2u 1u 2n
     let vout = v(top)-v(ton)
     wrdata gm_tran_{$cd}_{$vf}.txt vout
   end

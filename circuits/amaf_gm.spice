@@ -36,9 +36,10 @@ XM1 da inp sa vss sg13_hv_nmos w=80u l=0.6u ng=8 as=15p ad=12p ps=103u pd=82.4u
 XM2 db inn sb vss sg13_hv_nmos w=80u l=0.6u ng=8 as=15p ad=12p ps=103u pd=82.4u
 
 * NMOS CASCODES
-* raise Rout so that Gm Rout exceeds 400
-XMC1 outn vcasn da vss sg13_hv_nmos w=40u l=0.5u ng=4 as=9p ad=6p ps=61.8u pd=41.2u
-XMC2 outp vcasn db vss sg13_hv_nmos w=40u l=0.5u ng=4 as=9p ad=6p ps=61.8u pd=41.2u
+* wide and 1 um long: Vdsat near 0.15 V keeps them saturated hot and fast, and the
+* longer channel raises their own gm ro, so Gm Rout stays above 400 at every corner
+XMC1 outn vcasn da vss sg13_hv_nmos w=160u l=1u ng=16 as=27p ad=24p ps=185.4u pd=164.8u
+XMC2 outp vcasn db vss sg13_hv_nmos w=160u l=1u ng=16 as=27p ad=24p ps=185.4u pd=164.8u
 
 * LOADS
 * fixed part, 200 uA, 20x the reference
@@ -48,8 +49,10 @@ XMP2 pb vbp vdd vdd sg13_hv_pmos w=60u l=1u ng=6 as=10.5p ad=9p ps=72u pd=62u
 XMP3 pa vcmfb vdd vdd sg13_hv_pmos w=30u l=1u ng=4 as=6.75p ad=4.5p ps=41.4u pd=27.6u
 XMP4 pb vcmfb vdd vdd sg13_hv_pmos w=30u l=1u ng=4 as=6.75p ad=4.5p ps=41.4u pd=27.6u
 * PMOS cascodes
-XMP5 outn vcasp pa vdd sg13_hv_pmos w=80u l=0.5u ng=8 as=15p ad=12p ps=103u pd=82.4u
-XMP6 outp vcasp pb vdd sg13_hv_pmos w=80u l=0.5u ng=8 as=15p ad=12p ps=103u pd=82.4u
+* twice as wide and long as the first cut: at 0.5 um they had 0.63 V of Vsd against
+* 0.32 V of Vdsat and 41 uS of gds hot; 160/1 halves Vdsat and gds
+XMP5 outn vcasp pa vdd sg13_hv_pmos w=160u l=1u ng=16 as=27p ad=24p ps=185.4u pd=164.8u
+XMP6 outp vcasp pb vdd sg13_hv_pmos w=160u l=1u ng=16 as=27p ad=24p ps=185.4u pd=164.8u
 
 * DEGENERATION
 * always-on branch, 8.8 kohm, sets the bottom of the tuning range
