@@ -37,6 +37,72 @@ signoff: all
 
 check: all test signoff
 
+# LAYOUT
+# Always redrawn: the script is quick, and a fault build must never find a stale GDS.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+.PHONY: layout layout-plot
+layout:
+	rm -rf build/layout build/gds/amaf_gm.gds && mkdir -p build/layout build/gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/amaf_gm.tcl > magic.log 2>&1 </dev/null
+	$(PYTHON_EXE) layout/finish.py build/layout/amaf_gm.gds build/gds/amaf_gm.gds
+
+# Every configuration of kind analog reads the GDS, and signoff/amaf.toml simulates the
+# extraction with its fingers merged
+.PHONY: extracted
+extracted: layout
+	signoff extract signoff/amaf_gm.toml amaf_gm
+	python3 scripts/merge_fingers.py build/extracted/amaf_gm.spice build/extracted/amaf_gm_merged.spice
+
+signoff: layout extracted
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py build/gds/amaf_gm.gds doc/amaf_gm_layout.png
+
+# RECORDS OUTSIDE CI
+# Each runs its benches with signoff sim, JOBS at a time, and writes its record into doc/.
+OFFCI := signoff/offci/amaf_offci.toml
+JOBS ?= 4
+CROSSINGS := ss_cold_36 ff_hot_30 ss_hot_bcs ff_hot_wcs sf_hot fs_hot
+CROSSING_BENCHES := gm stability startup tuning range filter
+LOCKED_CORNERS := tt ss_hot ss_cold ff_cold
+PROCESS_CORNERS := tt ss_hot ff_cold ff_hot_wcs sf_hot fs_hot
+SIM_EACH = xargs -P $(JOBS) -n 3 sh -c 'echo "$$1 at $$2"; \
+  signoff sim $(OFFCI) $$1 --corner $$2 --samples 0 --out build/$$0/$$1-$$2 \
+  > build/$$0/$$1__$$2.log 2>&1; true'
+RECORD = python3 scripts/records.py
+
+.PHONY: crossings ramps drift second-caps
+crossings: venv extracted
+	rm -rf build/crossings && mkdir -p build/crossings
+	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  echo crossings $$bench $$corner; done; done | $(SIM_EACH)
+	$(RECORD) rows build/crossings/*__*.log --config $(OFFCI) --out doc/corner_crossings.rst \
+	  --title "Corner crossings" \
+	  --intro "Each block's shortest bench was run by make crossings with signoff sim at six corners outside the locked four, on the netlists that sign-off simulates."
+
+ramps: venv extracted
+	rm -rf build/ramps && mkdir -p build/ramps
+	for corner in $(LOCKED_CORNERS); do echo ramps ramps $$corner; done | $(SIM_EACH)
+	$(RECORD) figures build/ramps/ramps__*.log --config $(OFFCI) --out doc/startup_ramps.rst \
+	  --title "Start-up on supply ramps" \
+	  --intro "The whole filter was powered up by make ramps from supply ramps of 1 us, 1 ms and 10 ms with the input at vref and Vcal held at 1.625 V, the middle of code 4. Each ramp reports the code reached, vbg, the output common mode and the time after the end of the ramp for the common mode to settle within 20 mV (negative where it settled before the supply reached its final value)."
+
+drift: venv extracted
+	rm -rf build/drift && mkdir -p build/drift
+	for corner in $(PROCESS_CORNERS); do echo drift drift $$corner; done | $(SIM_EACH)
+	$(RECORD) figures build/drift/drift__*.log --config $(OFFCI) --out doc/temperature_drift.rst \
+	  --title "Cutoff over temperature" \
+	  --intro "Each part was trimmed by make drift at 3.3 V and 27 C, and its cutoff was then measured in both ranges at 0, 27 and 70 C with Vcal held, at the corner's process, supply and passives. drift_full_pct and drift_half_pct are the signed changes of largest magnitude from 27 C."
+
+second-caps: venv extracted
+	rm -rf build/second_caps && mkdir -p build/second_caps
+	for corner in $(LOCKED_CORNERS); do echo second_caps second_caps $$corner; done | $(SIM_EACH)
+	$(RECORD) figures build/second_caps/second_caps__*.log --config $(OFFCI) \
+	  --out doc/second_capacitors.rst --title "Full range with and without the half-range capacitors" \
+	  --intro "make second-caps ran the whole filter in full range at Vcal 1.625 V with the ladder as drawn and with every half-range capacitor taken out of a copy of it (switches and keepers kept). The ripple must agree within 0.02 dB."
+
 # Whole filter at the typical corner, trimmed, with its response figures
 filter-tt: venv
 	signoff sim signoff/amaf.toml filter --corner tt --samples 0

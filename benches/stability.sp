@@ -86,6 +86,28 @@ Crs_load rs_b 0 0.7p
 Vt_resid rs_a rs_b DC 0 AC {1-tian}
 It_resid 0 rs_b DC 0 AC {tian}
 
+* BIAS LOOPS
+* The vbg follower, the CTAT copy and the vcm follower are broken inside amaf_bias by its own 0 V probes, whose
+* AC values the instance parameters set. The follower is probed bare and with the tuning
+* interface's two reference ladders, 240 kohm each from 1.2 V.
+Xbias_bgb bgb_vbg bgb_vcm bgb_g0 bgb_g1 bgb_g2 bgb_g3 bgb_g4 bgb_g5 bgb_g6 bgb_g7 bgb_g8 bgb_g9
++ bgb_g10 bgb_amp bgb_t0 bgb_t1 bgb_t2 bgb_t3 bgb_t4 bgb_t5 bgb_t6 bgb_t7 vdd 0 amaf_bias
++ vt_bg={1-tian} it_bg={tian}
+Xbias_bgl bgl_vbg bgl_vcm bgl_g0 bgl_g1 bgl_g2 bgl_g3 bgl_g4 bgl_g5 bgl_g6 bgl_g7 bgl_g8 bgl_g9
++ bgl_g10 bgl_amp bgl_t0 bgl_t1 bgl_t2 bgl_t3 bgl_t4 bgl_t5 bgl_t6 bgl_t7 vdd 0 amaf_bias
++ vt_bg={1-tian} it_bg={tian}
+XRbgl_1 bgl_vbg 0 0 rppd w=1u l=923u b=0 m=1
+XRbgl_2 bgl_vbg 0 0 rppd w=1u l=923u b=0 m=1
+Cbgl_w bgl_vbg 0 0.5p
+Xbias_ct ct_vbg ct_vcm ct_g0 ct_g1 ct_g2 ct_g3 ct_g4 ct_g5 ct_g6 ct_g7 ct_g8 ct_g9
++ ct_g10 ct_amp ct_t0 ct_t1 ct_t2 ct_t3 ct_t4 ct_t5 ct_t6 ct_t7 vdd 0 amaf_bias
++ vt_ctat={1-tian} it_ctat={tian}
+Xbias_vc vc_vbg vc_vcm vc_g0 vc_g1 vc_g2 vc_g3 vc_g4 vc_g5 vc_g6 vc_g7 vc_g8 vc_g9
++ vc_g10 vc_amp vc_t0 vc_t1 vc_t2 vc_t3 vc_t4 vc_t5 vc_t6 vc_t7 vdd 0 amaf_bias
++ vt_vcm={1-tian} it_vcm={tian}
+* eleven CMFB reference gates and the parked plates' wiring
+Cvc_load vc_vcm 0 1p
+
 Vsup vdd 0 {vdd}
 .options method=gear reltol=1e-4
 
@@ -99,6 +121,10 @@ foreach run 0 1
   wrdata tian_ladder_cm_full_{$run}.txt v(lcf_op) v(lcf_sp) i(vt_ladder_cm_full)
   wrdata tian_ladder_cm_half_{$run}.txt v(lch_op) v(lch_sp) i(vt_ladder_cm_half)
   wrdata tian_resid_{$run}.txt v(rs_a) v(rs_b) i(vt_resid)
+  wrdata tian_vbg_bare_{$run}.txt v(xbias_bgb.xo) v(xbias_bgb.xog) i(v.xbias_bgb.vt_bg)
+  wrdata tian_vbg_ladder_{$run}.txt v(xbias_bgl.xo) v(xbias_bgl.xog) i(v.xbias_bgl.vt_bg)
+  wrdata tian_ctat_{$run}.txt v(xbias_ct.xc) v(xbias_ct.xcg) i(v.xbias_ct.vt_ctat)
+  wrdata tian_vcm_{$run}.txt v(xbias_vc.vcmo) v(vc_vcm) i(v.xbias_vc.vt_vcm)
 end
 .endc
 .end

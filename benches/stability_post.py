@@ -11,6 +11,9 @@ FIGURES = (
     ("pm_inamp_cm_deg", ("inamp_cm",)),
     ("pm_ladder_cm_deg", ("ladder_cm_full", "ladder_cm_half")),
     ("pm_residue_deg", ("resid",)),
+    ("pm_vbg_deg", ("vbg_bare", "vbg_ladder")),
+    ("pm_ctat_deg", ("ctat",)),
+    ("pm_vcm_deg", ("vcm",)),
 )
 
 

@@ -1,7 +1,8 @@
 * Amaf bias generator
 .subckt amaf_bias vbg vcm ibias_g0 ibias_g1 ibias_g2 ibias_g3 ibias_g4 ibias_g5 ibias_g6 ibias_g7
 + ibias_g8 ibias_g9 ibias_g10 ibias_amp ibias_t0 ibias_t1 ibias_t2 ibias_t3 ibias_t4 ibias_t5
-+ ibias_t6 ibias_t7 vdd vss
++ ibias_t6 ibias_t7 vdd vss vt_bg=0 it_bg=0 vt_ctat=0 it_ctat=0
++ vt_vcm=0 it_vcm=0
 
 * CONSTANT-GM CORE
 * K = 4 beta multiplier on XRG, 10 uA a branch
@@ -58,7 +59,10 @@ XMBS vgp bst vgn vss sg13_hv_nmos w=1u l=4u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 * XMB6 carries the PTAT current like XMB1, so sc repeats the emitter level of XQA
 XMB5 xc vgp vdd vdd sg13_hv_pmos w=20u l=10u ng=2 as=6p ad=3p ps=41.2u pd=20.6u
 XMB6 xc vgn sc vss sg13_hv_nmos w=40u l=8u ng=4 as=9p ad=6p ps=61.8u pd=41.2u
-XMB7 sc xc vdd vdd sg13_hv_pmos w=20u l=10u ng=2 as=6p ad=3p ps=41.2u pd=20.6u
+* loop probe, a 0 V break of the CTAT copy loop at XMB7's gate; AC only in the stability bench
+Vt_ctat xc xcg DC 0 AC {vt_ctat}
+It_ctat vss xcg DC 0 AC {it_ctat}
+XMB7 sc xcg vdd vdd sg13_hv_pmos w=20u l=10u ng=2 as=6p ad=3p ps=41.2u pd=20.6u
 * ratio to XRB1 sets the temperature coefficient
 XRB2 sc vss vss rppd w=1u l=1111u b=0 m=1
 XCB1 xc vdd cap_cmim w=10u l=10u m=1
@@ -69,8 +73,8 @@ XMB8 gb vgp vdd vdd sg13_hv_pmos w=40u l=10u ng=4 as=9p ad=6p ps=61.8u pd=41.2u
 XMB9 gb xc vdd vdd sg13_hv_pmos w=20u l=10u ng=2 as=6p ad=3p ps=41.2u pd=20.6u
 XMB10 xo vgp vdd vdd sg13_hv_pmos w=40u l=10u ng=4 as=9p ad=6p ps=61.8u pd=41.2u
 XMB11 xo xc vdd vdd sg13_hv_pmos w=20u l=10u ng=2 as=6p ad=3p ps=41.2u pd=20.6u
-XMB14 vcm vgp vdd vdd sg13_hv_pmos w=40u l=10u ng=4 as=9p ad=6p ps=61.8u pd=41.2u
-XMB15 vcm xc vdd vdd sg13_hv_pmos w=20u l=10u ng=2 as=6p ad=3p ps=41.2u pd=20.6u
+XMB14 vcmr vgp vdd vdd sg13_hv_pmos w=40u l=10u ng=4 as=9p ad=6p ps=61.8u pd=41.2u
+XMB15 vcmr xc vdd vdd sg13_hv_pmos w=20u l=10u ng=2 as=6p ad=3p ps=41.2u pd=20.6u
 
 * VBG
 * replica drop above the 1.2 V resistor
@@ -78,7 +82,10 @@ XMBR gb gb tb vss sg13_hv_nmos w=20u l=4u ng=2 as=6p ad=3p ps=41.2u pd=20.6u
 XRBB tb vss vss rppd w=1u l=1114u b=0 m=1
 * flipped follower: XMB12 carries the replica's current, so vbg repeats tb at low impedance
 XMB12 xo gb vbg vss sg13_hv_nmos w=20u l=4u ng=2 as=6p ad=3p ps=41.2u pd=20.6u
-XMB13 vbg xo vdd vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+* loop probe, a 0 V break of the follower loop at XMB13's gate; AC only in the stability bench
+Vt_bg xo xog DC 0 AC {vt_bg}
+It_bg vss xog DC 0 AC {it_bg}
+XMB13 vbg xog vdd vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 * 8 uA bleed keeps XMB13 on with no ladder
 XRBL vbg vss vss rppd w=1u l=577u b=0 m=1
 * dominant pole of the follower loop, 64 degrees or more with and without the ladder
@@ -86,8 +93,28 @@ XCB2 xo vdd cap_cmim w=60u l=60u m=1
 XCBG vbg vss cap_cmim w=36.5u l=36.5u m=1
 
 * VCM
-XRBC vcm vss vss rppd w=1u l=1484u b=0 m=1
-XCBC vcm vss cap_cmim w=36.5u l=36.5u m=1
+XRBC vcmr vss vss rppd w=1u l=1484u b=0 m=1
+XCBC vcmr vss cap_cmim w=36.5u l=36.5u m=1
+* Follower, so that the parking switches of the ladder and the CMFB gates cannot pull vcm.
+* 40 uA tail, four copies of XMG1
+XMV0 vt vbn vss vss sg13_hv_nmos w=40u l=4u ng=4 as=9p ad=6p ps=61.8u pd=41.2u
+* pair, gm about 0.22 mS, 2 um long for a low offset
+XMV1 vx vcmr vt vss sg13_hv_nmos w=40u l=2u ng=4 as=9p ad=6p ps=61.8u pd=41.2u
+XMV2 vcmo vcm vt vss sg13_hv_nmos w=40u l=2u ng=4 as=9p ad=6p ps=61.8u pd=41.2u
+* mirror, its pole far above the 1.3 MHz unity gain
+XMV3 vx vx vdd vdd sg13_hv_pmos w=20u l=2u ng=2 as=6p ad=3p ps=41.2u pd=20.6u
+XMV4 vcmo vx vdd vdd sg13_hv_pmos w=20u l=2u ng=2 as=6p ad=3p ps=41.2u pd=20.6u
+* loop probe, a 0 V break at the follower's output; AC only in the stability bench
+Vt_vcm vcmo vcm DC 0 AC {vt_vcm}
+It_vcm vss vcm DC 0 AC {it_vcm}
+* 20 pF, the dominant pole (117 degrees at tt, ss_cold and ff_cold) and the reservoir for the
+* switch charge, about 0.5 pC at a range edge
+XCBV vcm vss cap_cmim w=115u l=115u m=1
+* Start-up path, 100 kohm. Below the pair's threshold the follower holds vcm at vss, and
+* transients that released it abruptly stopped with "timestep too small" at vbn. It lowers the
+* DC loop gain to 14, so the follower's offset reaches vcm about five times and vcm sits
+* 12 mV higher at tt (17 mV at ff_cold).
+XRBV vcmr vcm vss rppd w=1u l=385u b=0 m=1
 
 * OUTPUTS
 * 10 uA each, cascoded so that the current holds from 3.0 to 3.6 V

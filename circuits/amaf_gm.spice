@@ -55,26 +55,37 @@ XMP5 outn vcasp pa vdd sg13_hv_pmos w=160u l=1u ng=16 as=27p ad=24p ps=185.4u pd
 XMP6 outp vcasp pb vdd sg13_hv_pmos w=160u l=1u ng=16 as=27p ad=24p ps=185.4u pd=164.8u
 
 * DEGENERATION
+* The branches are drawn as bars of 14 to 17 um in one common-centroid array, so a split
+* branch is written as its series bars. Each bar adds its own two heads, and the lengths keep
+* every branch within 0.05 % of the single resistor it replaces.
 * always-on branch, 8.8 kohm, sets the bottom of the tuning range
-XRD0 sa sb vss rppd w=1u l=33.8u b=0 m=1
+XRD0A sa r0m vss rppd w=1u l=16.76u b=0 m=1
+XRD0B r0m sb vss rppd w=1u l=16.76u b=0 m=1
 * 4G branch, 7.5 kohm in two halves, switched at its mid-point
 XRD1 sa m2a vss rppd w=1u l=14.4u b=0 m=1
 XRD2 m2b sb vss rppd w=1u l=14.4u b=0 m=1
 * switch sits at the common mode, so its Ron barely moves the gain
 XSW2 m2a c2 m2b vss sg13_hv_nmos w=20u l=0.45u ng=2 as=6p ad=3p ps=41.2u pd=20.6u
-* 2G branch, 15 kohm
-XRD3 sa m1a vss rppd w=1u l=28.8u b=0 m=1
-XRD4 m1b sb vss rppd w=1u l=28.8u b=0 m=1
+* 2G branch, 15 kohm, each half two bars
+XRD3A sa r3a vss rppd w=1u l=14.26u b=0 m=1
+XRD3B r3a m1a vss rppd w=1u l=14.26u b=0 m=1
+XRD4A m1b r3b vss rppd w=1u l=14.26u b=0 m=1
+XRD4B r3b sb vss rppd w=1u l=14.26u b=0 m=1
 XSW1 m1a c1 m1b vss sg13_hv_nmos w=10u l=0.45u ng=1 as=3p ad=3p ps=20.6u pd=20.6u
-* G branch, 30 kohm, the coarse step
-XRD5 sa m0a vss rppd w=1u l=57.7u b=0 m=1
-XRD6 m0b sb vss rppd w=1u l=57.7u b=0 m=1
+* G branch, 30 kohm, the coarse step, each half four bars
+XRD5A sa r5a1 vss rppd w=1u l=14.22u b=0 m=1
+XRD5B r5a1 r5a2 vss rppd w=1u l=14.22u b=0 m=1
+XRD5C r5a2 r5a3 vss rppd w=1u l=14.22u b=0 m=1
+XRD5D r5a3 m0a vss rppd w=1u l=14.22u b=0 m=1
+XRD6A m0b r5b3 vss rppd w=1u l=14.22u b=0 m=1
+XRD6B r5b3 r5b2 vss rppd w=1u l=14.22u b=0 m=1
+XRD6C r5b2 r5b1 vss rppd w=1u l=14.22u b=0 m=1
+XRD6D r5b1 sb vss rppd w=1u l=14.22u b=0 m=1
 XSW0 m0a c0 m0b vss sg13_hv_nmos w=5u l=0.45u ng=1 as=1.5p ad=1.5p ps=10.6u pd=10.6u
 * fine-tune triode, long so that it stays a linear resistor
 XMT sa vfine sb vss sg13_hv_nmos w=2u l=4u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 * zero placed above the band, smallest MIM
 XCC sa sb cap_cmim w=2u l=2u m=1
-
 
 * CMFB
 * 20 uA tails
@@ -89,9 +100,4 @@ XMF6 vcmfb vcm tb vss sg13_hv_nmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6
 XMF7 xs xs vdd vdd sg13_hv_pmos w=6u l=1u ng=1 as=1.8p ad=1.8p ps=12.6u pd=12.6u
 XMF8 vcmfb vcmfb vdd vdd sg13_hv_pmos w=6u l=1u ng=1 as=1.8p ad=1.8p ps=12.6u pd=12.6u
 
-* WIRING ESTIMATES
-Cws1 sa vss 20f
-Cws2 sb vss 20f
-Cwo1 outp vss 15f
-Cwo2 outn vss 15f
 .ends amaf_gm

@@ -330,6 +330,116 @@ def dg_dp(gains):
     return float(dg), float(phase.max() - phase.min())
 
 
+# TEMPERATURE DRIFT
+
+def drift_pct(temperatures, cutoffs, reference=27.0):
+    """Cutoff change from the reference temperature, in %, at each other temperature."""
+    temperatures = [float(value) for value in temperatures]
+    cutoffs = [float(value) for value in cutoffs]
+    if len(temperatures) != len(cutoffs) or len(temperatures) < 2:
+        raise ValueError("need a cutoff at each of two or more temperatures")
+    if not all(math.isfinite(value) for value in temperatures + cutoffs):
+        raise ValueError("NaN or infinite temperature or cutoff")
+    if any(value <= 0 for value in cutoffs):
+        raise ValueError("cutoff is zero or negative")
+    if len(set(temperatures)) != len(temperatures):
+        raise ValueError("a temperature is given twice")
+    if temperatures.count(float(reference)) != 1:
+        raise ValueError(f"no cutoff at the reference temperature {reference:g} C")
+    base = cutoffs[temperatures.index(float(reference))]
+    return {temperature: (cutoff / base - 1.0) * 100.0
+            for temperature, cutoff in zip(temperatures, cutoffs) if temperature != reference}
+
+
+def worst_drift(drifts):
+    """The signed drift of largest magnitude."""
+    values = list(drifts.values()) if isinstance(drifts, dict) else list(drifts)
+    if not values:
+        raise ValueError("no drift to pick from")
+    return max(values, key=abs)
+
+
+# SETTLING AFTER A STEP
+
+def _clean_record(time, value):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape:
+        raise ValueError("time and value differ in shape")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise ValueError("NaN or infinite value in the record")
+    step = np.diff(time)
+    if np.any(step < 0):
+        raise ValueError("time is not monotonic")
+    keep = np.concatenate(([True], step > 0))
+    if np.count_nonzero(keep) < 4:
+        raise ValueError("too few time points")
+    return time[keep], value[keep]
+
+
+def _window_mean(time, value, start, stop):
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    v = np.concatenate(([np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]))
+    return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2 / (stop - start))
+
+
+def settling(time, value, edge, settle_start, settle_stop, band):
+    """(excursion, recovery) of a record after a step at `edge`.
+
+    The settled value is the mean over settle_start to settle_stop. The excursion is
+    the largest deviation from it between the edge and settle_stop, with its sign.
+    The recovery is the time from the edge until the deviation last leaves the band;
+    a record that ends outside the band gives the time to its end.
+    """
+    time, value = _clean_record(time, value)
+    if not band > 0:
+        raise ValueError("band must be positive")
+    if not time[0] <= edge < settle_start < settle_stop <= time[-1]:
+        raise ValueError(f"edge {edge:g} s and window {settle_start:g} to {settle_stop:g} s "
+                         f"do not fit the record, {time[0]:g} to {time[-1]:g} s")
+    settled = _window_mean(time, value, settle_start, settle_stop)
+
+    after = (time >= edge) & (time <= settle_stop)
+    t = time[after]
+    deviation = value[after] - settled
+    if len(t) < 2:
+        raise ValueError("no samples after the edge")
+    excursion = float(deviation[np.argmax(np.abs(deviation))])
+
+    outside = np.nonzero(np.abs(deviation) > band)[0]
+    if len(outside) == 0:
+        return excursion, 0.0
+    last = outside[-1]
+    if last == len(t) - 1:
+        return excursion, float(t[-1] - edge)
+    high, low = abs(deviation[last]), abs(deviation[last + 1])
+    crossing = t[last] + (high - band) / (high - low) * (t[last + 1] - t[last])
+    return excursion, float(crossing - edge)
+
+
+def edge_settling(time, value, edges, band, settle=1e-6):
+    """Settling after each edge, each against its mean over the last `settle` seconds
+    before the next edge or the end of the record.
+
+    Returns (worst excursion, worst recovery, [(excursion, recovery) per edge]); the
+    worst excursion is the largest in magnitude and keeps its sign.
+    """
+    edges = [float(edge) for edge in edges]
+    if not edges:
+        raise ValueError("no edges")
+    if any(later <= earlier for earlier, later in zip(edges, edges[1:])):
+        raise ValueError("edges are not in increasing order")
+    time, value = _clean_record(time, value)
+    stops = edges[1:] + [float(time[-1])]
+    results = [settling(time, value, edge, stop - settle, stop, band) for edge, stop in zip(edges, stops)]
+    excursions = [excursion for excursion, _ in results]
+    largest = worst([abs(excursion) for excursion in excursions])
+    excursion = next(value for value in excursions if abs(value) == largest)
+    recovery = worst([recovery for _, recovery in results])
+    return excursion, recovery, results
+
+
 # WORST CASE
 
 def worst(values, larger_is_worse=True):
@@ -429,6 +539,15 @@ def _vector_count(path):
     raise ValueError(f"{path}: empty file")
 
 
+def _command_drift(args):
+    if len(args.pairs) % 2:
+        raise ValueError("temperature and cutoff must come in pairs")
+    drifts = drift_pct(args.pairs[0::2], args.pairs[1::2], args.reference)
+    figures = {f"drift_{temperature:g}c_pct": value for temperature, value in drifts.items()}
+    figures["drift_pct"] = worst_drift(drifts)
+    return figures
+
+
 def _command_worst(args):
     return {"worst": worst(args.values, args.larger)}
 
@@ -490,6 +609,11 @@ def _parser():
     sub.add_argument("--freq", type=float, default=4.43e6)
     sub.add_argument("--diff", action="store_true")
     sub.set_defaults(run=_command_dgdp)
+
+    sub = commands.add_parser("drift", parents=[common], help="cutoff drift over temperature")
+    sub.add_argument("--reference", type=float, default=27.0, help="reference temperature, C")
+    sub.add_argument("pairs", type=float, nargs="+", help="temperature (C) and cutoff, in pairs")
+    sub.set_defaults(run=_command_drift)
 
     sub = commands.add_parser("worst", parents=[common], help="worst of a list")
     order = sub.add_mutually_exclusive_group(required=True)

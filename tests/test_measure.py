@@ -1,3 +1,4 @@
+import importlib.util
 import math
 import shutil
 import subprocess
@@ -487,3 +488,118 @@ def test_dgdp_cli(tmp_path, capsys):
     expected = m.dg_dp([rc(4.43e6, corner) for corner in [10.0e6, 10.2e6, 9.9e6]])
     assert figures["dg_pct"] == pytest.approx(expected[0], rel=0.02)
     assert figures["dp_deg"] == pytest.approx(expected[1], rel=0.02)
+
+
+# SETTLING AFTER A STEP
+
+def stepped_record(steps, ripple=0.0, seed=5, edges=(12e-6, 16e-6), stop=20e-6):
+    # 1.6 V with a 2 MHz ripple, and an exponential step (amplitude, tau) after each edge
+    time = jittered_time(stop, int(stop * 1e9), seed)
+    value = 1.6 + ripple * np.sin(2 * math.pi * 2e6 * time)
+    for edge, (amplitude, tau) in zip(edges, steps):
+        after = time >= edge
+        value[after] += amplitude * np.exp(-(time[after] - edge) / tau)
+    return time, value
+
+
+def test_settling_reads_known_steps():
+    time, value = stepped_record([(0.040, 0.2e-6), (-0.012, 0.5e-6)])
+    excursion, recovery = m.settling(time, value, 12e-6, 15e-6, 16e-6, 5e-3)
+    assert excursion == pytest.approx(0.040, abs=2e-4)
+    assert recovery == pytest.approx(0.2e-6 * math.log(0.040 / 5e-3), abs=5e-9)
+    excursion, recovery = m.settling(time, value, 16e-6, 19e-6, time[-1], 5e-3)
+    assert excursion == pytest.approx(-0.012, abs=2e-4)
+    assert recovery == pytest.approx(0.5e-6 * math.log(0.012 / 5e-3), abs=5e-9)
+
+
+def test_settling_through_ripple_and_without_a_step():
+    time, value = stepped_record([(0.040, 0.2e-6), (-0.012, 0.5e-6)], ripple=0.5e-3)
+    excursion, recovery, results = m.edge_settling(time, value, [12e-6, 16e-6], 5e-3)
+    assert results[0][1] == pytest.approx(0.2e-6 * math.log(0.040 / 5e-3), abs=0.03e-6)
+    assert results[1][1] == pytest.approx(0.5e-6 * math.log(0.012 / 5e-3), abs=0.05e-6)
+    assert results[1][0] == pytest.approx(-0.012, abs=7e-4)
+    quiet, settle = m.settling(time, 1.6 + 0 * time, 12e-6, 15e-6, 16e-6, 5e-3)
+    assert quiet == 0 and settle == 0
+
+
+def test_settling_that_never_returns_runs_to_the_end():
+    time, value = stepped_record([(0.0, 1e-6), (0.0, 1e-6)])
+    after = time >= 12e-6
+    value[after] += 0.02e6 * (time[after] - 12e-6)
+    _, recovery = m.settling(time, value, 12e-6, 15e-6, 16e-6, 5e-3)
+    assert recovery == pytest.approx(time[time <= 16e-6][-1] - 12e-6)
+
+
+def test_edge_settling_worst_in_both_orders():
+    first_worse = stepped_record([(0.040, 0.2e-6), (-0.012, 0.5e-6)])
+    excursion, recovery, results = m.edge_settling(*first_worse, [12e-6, 16e-6], 5e-3)
+    assert excursion == pytest.approx(0.040, abs=2e-4)
+    assert recovery == pytest.approx(0.5e-6 * math.log(0.012 / 5e-3), abs=5e-9)
+    assert results[0][0] > 0 > results[1][0]
+
+    second_worse = stepped_record([(-0.012, 0.5e-6), (0.040, 0.2e-6)])
+    excursion, recovery, results = m.edge_settling(*second_worse, [12e-6, 16e-6], 5e-3)
+    assert excursion == pytest.approx(0.040, abs=2e-4)
+    assert recovery == pytest.approx(0.5e-6 * math.log(0.012 / 5e-3), abs=5e-9)
+    assert results[0][0] < 0 < results[1][0]
+
+    negative_worse = stepped_record([(0.012, 0.2e-6), (-0.040, 0.2e-6)])
+    assert m.edge_settling(*negative_worse, [12e-6, 16e-6], 5e-3)[0] == pytest.approx(-0.040, abs=2e-4)
+
+
+def test_settling_rejects_bad_input():
+    time, value = stepped_record([(0.040, 0.2e-6), (-0.012, 0.5e-6)])
+    broken = value.copy()
+    broken[5000] = np.nan
+    with pytest.raises(ValueError):
+        m.settling(time, broken, 12e-6, 15e-6, 16e-6, 5e-3)
+    with pytest.raises(ValueError):
+        m.settling(time[::-1], value, 12e-6, 15e-6, 16e-6, 5e-3)
+    with pytest.raises(ValueError):
+        m.settling(time, value[:-1], 12e-6, 15e-6, 16e-6, 5e-3)
+    with pytest.raises(ValueError):
+        m.settling(time, value, 12e-6, 19e-6, 21e-6, 5e-3)
+    with pytest.raises(ValueError):
+        m.settling(time, value, 16e-6, 15e-6, 16e-6, 5e-3)
+    with pytest.raises(ValueError):
+        m.settling(time, value, 12e-6, 15e-6, 16e-6, 0.0)
+    with pytest.raises(ValueError):
+        m.edge_settling(time, value, [], 5e-3)
+    with pytest.raises(ValueError):
+        m.edge_settling(time, value, [16e-6, 12e-6], 5e-3)
+
+
+def range_post_record(steps):
+    spec = importlib.util.spec_from_file_location("range_post", ROOT / "benches" / "range_post.py")
+    post = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(post)
+    edges = [edge for _, edge in post.EDGES]
+    return stepped_record(steps, edges=edges, stop=edges[-1] + 4e-6)
+
+
+def run_range_post(folder):
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "range_post.py")],
+                          env={"SIGNOFF_DIR": str(folder), "PATH": ""}, capture_output=True, text=True)
+
+
+def test_range_post_reads_the_common_mode(tmp_path):
+    time, common = range_post_record([(-0.030, 0.3e-6), (0.010, 0.2e-6)])
+    difference = 0.3 * np.sin(2 * math.pi * 1e6 * time)
+    write_wrdata(tmp_path / "range_out.txt", time, [common + difference / 2, common - difference / 2])
+    result = run_range_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in result.stdout.splitlines()}
+    assert figures["cm_excursion_mv"] == pytest.approx(30.0, abs=0.2)
+    assert figures["cm_step_full_mv"] == pytest.approx(-30.0, abs=0.2)
+    assert figures["cm_step_half_mv"] == pytest.approx(10.0, abs=0.2)
+    assert figures["cm_recovery_us"] == pytest.approx(0.3 * math.log(30 / 5), abs=0.005)
+
+
+def test_range_post_fails_without_a_good_record(tmp_path):
+    assert run_range_post(tmp_path).returncode == 1
+    (tmp_path / "range_out.txt").write_text("1e-9 1.6 1.6 1.6\n2e-9 nan 1.6\n")
+    assert run_range_post(tmp_path).returncode == 1
+    time, common = range_post_record([(0.03, 0.3e-6), (0.0, 1e-6)])
+    short = time < time[-1] - 2e-6
+    write_wrdata(tmp_path / "range_out.txt", time[short], [common[short], common[short]])
+    assert run_range_post(tmp_path).returncode == 1
