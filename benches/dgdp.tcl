@@ -16,10 +16,9 @@ set vcal [dict get $trim vcal]
 # LEVELS
 # Black at vref - 0.2 V to white at vref + 0.5 V, each level a deck of its own. Newton's method
 # failed at most levels when one deck stepped the level with alterparam, so each level starts from
-# the solution of its neighbour nearer the blanking level, which the first deck finds from the
-# corner's power-up seed.
-set vdd [amaf::bench::env SIGNOFF_VDD]
-set include [amaf::filter::nodesets dgdp $vcal $vdd {}]
+# the solution of its neighbour nearer the blanking level, which the first deck finds from a
+# power-up at the corner with Vcal held.
+set include [amaf::filter::power_up_nodesets dgdp $vcal 0]
 set solutions {}
 proc run_level {level include} {
     set tag dgdp_level_[string map {- m . p} $level]

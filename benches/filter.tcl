@@ -18,7 +18,7 @@ lassign [amaf::filter::response half $vcal 1] half half_code
 set noise [amaf::filter::noise noise $vcal]
 
 # the untrimmed part at the typical trim point, as after a power-up
-amaf::filter::power_up
+amaf::filter::power_down
 lassign [amaf::filter::response untrimmed 1.625 0] untrimmed -
 
 # FIGURES

@@ -3,8 +3,9 @@ Design review
 
 The plan's review, made before design, worked concrete cases through it and ran no circuit
 simulation (R1 to R9). A second reading of the plan and the specification added cases S1 to S3,
-and the first transistor runs and the trim's own tests added D1 and D2. Every case is kept below
-with what covers it now. Benches and
+and the first transistor runs and the trim's own tests added D1 and D2. A review that ran the
+first cut's netlists at every corner, at crossings and under mismatch added F1 to F12, and the
+drawn transconductor added L1. Every case is kept below with what covers it now. Benches and
 rows are those of ``signoff/amaf.toml``, tests are under ``tests/``.
 
 .. list-table::
@@ -115,3 +116,82 @@ rows are those of ``signoff/amaf.toml``, tests are under ``tests/``.
        125 mV segment of vhalf.
      - ``tests/trim.test``, whose part model has the 1.6 span and whose sweep of 75 parts must
        trim each within 0.4 % with 30 mV of clearance.
+   * - F1
+     - The gm bench returned its THD loads to the bias's vcm, a high-impedance node, so the cell's
+       CMFB reference followed the load current (vcm 1.27 to 2.54 V over corners and samples) and
+       thd_gm read 0.41 % at ss_hot and 8.1 % in one mismatch sample.
+     - high
+     - The loads return to a bench-side copy of vcm that draws no current.
+     - Rows thd_gm and thd_gm_mismatch (gm bench), 0.12 to 0.19 % at the four corners and 0.12 to
+       0.20 % over the samples at each corner.
+   * - F2
+     - Gm Rout fell to 243 to 350 hot, at ss_hot and at the fast and slow corners with the other
+       passives at 3.0 V and 70 C, because the cascodes (80/0.5 and 40/0.5) lost their Vds margin.
+     - high
+     - Both cascodes are 160/1 with 16 fingers, which halves their Vdsat and gds.
+     - Row gm_rout at the four corners (918 to 1160) and ``make crossings`` (635 at ff, 3.0 V,
+       70 C with bcs passives).
+   * - F3
+     - THD had little margin at some codes and fine levels, and DG and DP come from the ladder's
+       transconductors.
+     - medium
+     - The cascode change of F2 keeps the pair's drains still. THD is 0.19 % or less at every
+       code and fine level (0.3 % limit). DG and DP stay stretch rows, printed by the dgdp bench.
+     - Rows thd_gm, thd_gm_mismatch, and the stretch rows dg and dp.
+   * - F6
+     - A range edge threw the output common mode to 0.82 and 1.78 V for up to 3.4 us, because the
+       bottom plates of the half-range capacitors had no DC path in full range and the parking
+       switches dumped charge into the high-impedance vcm.
+     - high
+     - Each bottom plate has a keeper to vss (18 nA), and vcm is driven by a follower with 20 pF
+       in amaf_bias. After a power-up in full range the keepers need about 1 ms before the first
+       range change (0.83 V for 0.39 us at tt before then), which the datasheet must state.
+     - Rows range_cm_excursion and range_cm_recovery (range bench) at every corner, helpers
+       ``settling`` and ``edge_settling`` in ``tests/test_measure.py``.
+   * - F7
+     - Whole-filter supply ramps of 1 ms and 10 ms stopped in ngspice with "timestep too small" in
+       amaf_bias.
+     - medium
+     - Numerical, not a fast event: the named node stood still at the stop, and the stop moved or
+       went away with the step, order, gmin or method. The ramp bench integrates with backward
+       Euler, and every simulation carries rshunt=1e12.
+     - ``make ramps`` (record ``doc/startup_ramps.rst``); row startup stays on the short bench.
+   * - F8
+     - ``make filter-tt`` stopped on a fresh machine for want of scipy.
+     - medium
+     - The Makefile builds its own venv with numpy, scipy and pytest before any target that
+       needs them.
+     - ``.ci/run`` on a clean clone with an empty HOME.
+   * - F9
+     - The vbg follower and the CTAT copy in amaf_bias are loops whose margins no bench printed,
+       and F6 added a third (the vcm follower).
+     - medium
+     - Each loop has a 0 V probe inside amaf_bias, driven only by the stability bench's instance
+       parameters.
+     - Rows pm_vbg, pm_ctat and pm_vcm (stability bench) at every corner,
+       ``tests/test_stability_post.py``.
+   * - F10
+     - The first cut was run only at the locked corners.
+     - medium
+     - Each block's shortest bench is run at six crossings outside them.
+     - ``make crossings`` (record ``doc/corner_crossings.rst``).
+   * - F11
+     - The trimmed cutoff's drift over temperature was not shown, and the half range drifts
+       further than the full one.
+     - medium
+     - None beyond R3's; the drift is recorded at each process.
+     - ``make drift`` (record ``doc/temperature_drift.rst``), helper ``drift_pct`` in
+       ``tests/test_drift.py``.
+   * - F12
+     - R1's run with and without the floating second capacitors was not built.
+     - medium
+     - None beyond R1's.
+     - ``make second-caps`` (record ``doc/second_capacitors.rst``).
+   * - L1
+     - Once drawn, wiring on the source nodes and on the open branch ends of the degeneration
+       added 2.0 to 2.5 degree of lead to the integrator in the first drawn cut.
+     - high
+     - The switches sit beside the resistor array on its own tracks, and sa and sb are kept apart
+       and short (``layout/amaf_gm.tcl``).
+     - Row phase_gm of ``signoff/amaf_gm.toml`` on the extracted cell, 0.66 to 0.85 degree at the
+       four corners.

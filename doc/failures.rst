@@ -77,13 +77,111 @@ is a deck of its own that starts from its neighbour's solution, and a gain below
 Whole-filter point lost at a code step under mismatch
 -----------------------------------------------------
 
-In the first sign-off run with mismatch, all eight samples at tt stopped inside the trim: the
-whole-filter operating point at the trim's first point in code 4 (Vcal 1.515 to 1.53 V) failed
-from the last solution, through gmin and source stepping, and the transient operating point
-stopped at a pnpMPA device of the bias. The nominal part had passed the same step. A whole-filter
-run that fails is now run once more from a new power-up seed at its own Vcal. In the next
-sign-off run that retry failed in the same way (in one sample the seed's own transient failed),
-so this failure is still open: the four mismatch rows of the filter bench print no value and
-stand on the pending list. Not tried yet: seeding the
-whole filter from a transient that approaches the new Vcal as the tuning interface's own settle
-does, instead of a power-up at a held Vcal.
+In the first sign-off run with mismatch, all eight samples at tt stopped inside the trim at its
+first point in code 4, where the whole-filter operating point failed. The nodesets came from a
+settle of the bias and the tuning interface in a deck of their own. ngspice draws mismatch in the
+order of the instances, so that deck held other comparators, taps and divider than the whole
+filter. At 1.52 V in sample 1, vhalf sat 3.6 mV above tap 4 in the small deck and comparator 4
+was low, while in the whole filter it sat 4.8 mV above and the comparator was high. Every state
+now comes from the whole deck. A new supply, temperature or range starts from a power-up with
+Vcal held, and at the same conditions a transient moves Vcal from the last operating point to the
+new value. The operating point starts from that settled state and must hold its code. All eight
+samples then trimmed and met the four mismatch rows (signoff sim filter --corner tt --samples 8).
+
+Trim too slow for CI
+--------------------
+
+A trim that walked and bisected every threshold it used took 45 whole-filter runs, 13 minutes at
+tt. The trim now picks a code from segment middles, runs a secant on the fine level, and proves
+30 mV of clearance from the part's own thresholds with one probe from each side. It bisects a
+threshold only when neither neighbouring code can reach the target. It takes 5 to 7
+measurements, about 2 minutes of one core at tt (signoff sim filter --corner tt).
+
+The gm bench moved its own reference
+------------------------------------
+
+The gm bench's THD cell returned its 1 kohm loads to the bias's vcm, which in the filter is a
+high-impedance node that only gates and parked capacitors see. The load current pulled vcm
+(1.572 V at tt, 1.265 V at ff, 3.0 V, 70 C, and 1.18 to 2.54 V over the mismatch samples, against
+1.600 V in the filter), and every CMFB in the cell followed it, so thd_gm read 0.413 % at ss_hot
+and 8.1 % in one mismatch sample. The loads now return to a bench-side copy of vcm that draws no
+current (``Evcm`` in ``benches/gm.sp``). In the gm run that followed, thd_gm is 0.124 to 0.189 %
+at the four corners and 0.116 to 0.202 % over the eight samples at each of them.
+
+Gm Rout lost when hot
+---------------------
+
+With the cell held at 1.6 V, gm_rout fell to 350 at ss_hot and to 243 to 252 at the fast and slow
+corners with bcs passives at 3.0 V and 70 C. The PMOS cascodes (80/0.5) had 0.63 V of Vsd
+against 0.32 V of Vdsat and 41 uS of gds hot, and the NMOS cascodes (40/0.5) lost their margin in
+the same way. Raising the NMOS cascode gate through a longer replica diode was tried first and
+pushed the cascodes into triode at ff, 70 C, because the narrow long diode does not track the wide
+cascode. Both cascodes are now 160/1 with 16 fingers, which halves their Vdsat and gds. The gm
+bench at the four corners gives gm_rout 918 (ss_hot) to 1160 (ss_cold), and 635 at ff, 3.0 V,
+70 C, bcs (``make crossings``), with the Gm range unchanged (85 to 296 uA/V).
+
+Numerical stops in the bias bipolars
+------------------------------------
+
+The tuning bench at fs, 3.0 V, 70 C, and whole-filter supply ramps of 1 ms stopped with "timestep
+too small" at a pnpMPA device or the PTAT loop's gate node of amaf_bias, always at a comparator
+edge or a start-up release. At the stop every bias node stood still to within 10 uV over the last
+steps, and the stop moved (208 to 233 us) or went away when the maximum step, the integration
+order, gmin or the method changed, so the event is numerical, not a fast event of the circuit.
+Every simulation now carries rshunt=1e12 in ``signoff/amaf.toml``, 1 Tohm from each node to
+ground, which is far below the devices' own leakage. The tuning bench at fs_hot then runs through
+with no code error.
+
+The whole-filter ramp of 1 ms still stopped at 0.62 ms (vdd 2.05 V) at the constant-gm core's
+vbn, with a step of 1 us, 0.5 us or 0.2 us, with the trapezoidal method and with gmin raised.
+The record up to the stop shows the PTAT loop's start-up letting go (bst from 1.9 to 0.68 V),
+vbg rising from 0.57 to 0.93 V and the comparators flipping code 0 as vbg rises, while vbn stays
+at 0.8714 V to within 0.1 mV. The same deck with backward Euler (maxord=1) runs through to code
+4 and a common mode of 1.601 V, so the ramp bench integrates with backward Euler.
+
+Range edge throws the output common mode
+----------------------------------------
+
+With a 1 MHz tone at tt, a range edge moved the output common mode to 0.816 V (full to half)
+and 1.779 V (half to full) for 1.5 to 3.4 us (0.806 and 1.742 V at ss_cold), while the
+differential output settled within 1 % in under 1 us. There were two causes. The bottom plates
+of the grounded half-range capacitors had no DC path in full range, so after a power-up in full
+range they had followed their nodes up to about 1.5 V, and the first edge into half range pulled
+that charge out of the ladder. The floating capacitors' plates were parked at vcm, a 386 kohm
+node with 2 pF, and the charge that the transmission gates left on them at an edge into full
+range lifted vcm from 1.600 to 1.782 V, which every CMFB followed with vcm's 0.8 us time
+constant.
+
+Parking the bottom plates at vcm would put the whole half-range capacitance on every node in
+full range, so each bottom plate now has a keeper to vss, a 1 um by 250 um NMOS biased from a
+cell's bias line (18 nA, 0.13 uS, 0.02 degree at 5.5 MHz). vcm is driven by a follower in
+amaf_bias with 20 pF on its output, and a 100 kohm path from the reference keeps vcm tracking it
+below the follower's threshold during start-up. The range bench gives 12.8 to 20.8 mV and 0.30 to
+0.68 us at the four corners. A range change within about 1 ms of a power-up in full range still
+dips the common mode to 0.83 V for 0.39 us at tt, because the keepers need that long to bring the
+plates to vss.
+
+Wiring at the degeneration leads the integrator phase
+-----------------------------------------------------
+
+The first drawn transconductor took every net to a metal3 trunk at the cell's edge, with sa and
+sb on neighbouring tracks and trunks and the degeneration switches in the input pair's row. Its
+extraction put 97 and 100 fF on sa and sb (37 fF of it between them) and 22 to 42 fF on each
+switched branch end (m0a to m2b). With a switch open, its branch hangs that capacitance from the
+source nodes through up to 15 kohm, so phase_gm came out 1.99 to 2.45 degree of lead at the four
+corners against 0.25 degree on the schematic (signoff run of signoff/amaf_gm.toml on the first
+drawn cut). The switches now sit beside the resistor array on its own top tracks, the pair's
+sources use the middle contacts, the fine-tune triode moved into the pair's row, and sa and sb
+get empty tracks and trunk slots beside them, nearest the devices. sa and sb now carry 43 and
+46 fF and the branch ends 4.5 to 10 fF, and phase_gm is 0.66 to 0.85 degree.
+
+Extracted fingers slow every whole-filter run
+---------------------------------------------
+
+Magic extracts each finger of a multi-finger device as a device of its own, 146 for the 33 of
+amaf_gm, and the gm bench took 4.7 CPU-minutes a corner on that netlist against 1.5 on the
+schematic. Eleven such cells in the whole filter would have put CI far over its budget.
+``scripts/merge_fingers.py`` merges fingers that share gate, bulk, length and both diffusion
+nets back into one multi-finger device and keeps every wiring capacitor. At tt the gm bench on
+the merged netlist gives thd_gm 0.1450 %, gm_rout 1068.4 and phase_gm 0.777 degree, against
+0.1450 %, 1068.4 and 0.750 degree on Magic's own, in 2.0 CPU-minutes.

@@ -3,98 +3,93 @@
 # the read-back of the tuning code.
 
 namespace eval amaf::filter {
-    # comparator states carried from one run to the next, all high after a power-up because the
-    # thresholds rise from 0 V under a held Vcal
-    variable states {1 1 1 1 1 1 1}
     variable calls 0
-    # node voltages of the last whole-filter operating point, empty after a power-up
-    variable previous {}
-    # supply, conditions and range for which the last solution was found
-    variable previous_for {}
-    # Vcal thresholds of the part, at twice the measured taps, and the half-width of the band
-    # around each one where the history decides
-    variable thresholds {{} {} {} {} {} {} {}}
-    variable window 0.015
+    # last whole-filter operating point for each supply, condition override and range: its Vcal,
+    # code and node voltages
+    variable points {}
+    # key of the point that the part holds now
+    variable current {}
 }
 
 # OPERATING POINTS
-# A DC point inside a comparator's hysteresis window has two solutions, and the part's history
-# decides. Newton's method also fails on the whole deck whenever a comparator and the logic
-# behind it must flip, and the gmin stepping that follows takes tens of seconds or fails. So each
-# run starts with the bias and the tuning interface alone, settled by a transient: Vcal rises
-# from 0 V, where the operating point is found at once, and reaches its new value from below, or
-# from 40 mV above when a comparator whose window holds the new value was high before. That
-# settled state and the last whole-filter solution give the nodesets of the whole deck. The nets
-# of the small deck carry the names that they have inside amaf, so that its node voltages map
-# onto the whole filter's with an xdut prefix. Only the tuning interface's nodes and the code
-# lines are mapped: with the bias nodes mapped as well, the first whole-filter point failed.
-proc amaf::filter::tuning_point {tag vcal vdd override} {
-    variable states
-    variable window
-    variable thresholds
-    set start [expr {$vcal - 0.04}]
-    foreach threshold $thresholds state $states {
-        if {$threshold ne {} && abs($vcal - $threshold) < $window && $state} {
-            set start [expr {$vcal + 0.04}]
-        }
+# Every state comes from a transient of the whole deck, because a deck with other instances draws
+# other mismatch: a settle of the bias and the tuning interface alone put comparator 4 of a
+# sample on the other side of its window. A DC point inside a comparator's hysteresis window has
+# two solutions, so the operating point of each measurement starts from the settled transient,
+# and its code must match the transient's. A new supply, condition or range starts from a
+# power-up with Vcal held, as on the bench. At the same conditions the part moves from its last
+# operating point to the new Vcal through the points of via, as a trim on silicon would.
+proc amaf::filter::seed {tag vcal override range} {
+    set body [amaf::bench::top $vcal $range {} {PWL(0 0 0.1u {vdd})}]
+    append body [string map [list @TAG@ $tag] {
+.control
+  tran @STEP@ 12u 11.8u @STEP@
+  set wr_singlescale
+  set wr_vecnames
+  wrdata @TAG@_seed_state.txt all
+.endc
+}]
+    transient ${tag}_seed $body $override
+    whole_nodes [read_last_point [file join [amaf::bench::workdir] ${tag}_seed_state.txt]]
+}
+
+# Vcal ramps at 0.2 V/us from the last point through each point of via, holding 0.5 us at each,
+# and holds 2 us at the new value. The last point's solution gives the start.
+proc amaf::filter::move {tag from via vcal nodes override range} {
+    set time 0.2e-6
+    set pwl [list 0 $from $time $from]
+    set level $from
+    foreach point [concat $via [list $vcal]] hold [concat [lrepeat [llength $via] 0.5e-6] 2e-6] {
+        set time [expr {$time + max(0.1e-6, abs($point - $level) / 0.2e6)}]
+        lappend pwl [format %.4g $time] $point
+        set time [expr {$time + $hold}]
+        lappend pwl [format %.4g $time] $point
+        set level $point
     }
-    set start [expr {max($start, 0.0)}]
-    # 1 us at 0 V, 0.2 V/us to the start, 20 mV/us to the new value, then 6 us to settle
-    set t1 [expr {1e-6 + $start / 0.2e6}]
-    set t2 [expr {$t1 + abs($vcal - $start) / 0.02e6}]
-    set t3 [expr {$t2 + 6e-6}]
-    set ramp [format "PWL(0 0 1u 0 %.4g %.6g %.4g %.6g %.4g %.6g)" $t1 $start $t2 $vcal $t3 $vcal]
-    # The settle stops with "timestep too small" at some comparator and logic edges, at steps
-    # that depend on the ramp; 64 ramps over 0.9 to 2.45 V at 20 ns ran clean, and a failed run
-    # is run once more at 7 ns.
-    foreach step {20n 7n} {
-        set body [string map [list @RAMP@ $ramp @STOP@ [format %.4g $t3] @STEP@ $step \
-            @FROM@ [format %.4g [expr {$t3 - 0.2e-6}]] @TAG@ $tag] {
-Xbias vbg vcm ibias_g0 ibias_g1 ibias_g2 ibias_g3 ibias_g4 ibias_g5 ibias_g6 ibias_g7 ibias_g8
-+ ibias_g9 ibias_g10 ibias_amp ibias_t0 ibias_t1 ibias_t2 ibias_t3 ibias_t4 ibias_t5 ibias_t6
-+ ibias_t7 vdd 0 amaf_bias
-Xtune vcal vbg c0 c1 c2 vfine vcm ibias_t0 ibias_t1 ibias_t2 ibias_t3 ibias_t4 ibias_t5 ibias_t6
-+ ibias_t7 vdd 0 amaf_tune
-* transconductor and amplifier bias inputs, code lines and fine-tune gates
-XL0 ibias_g0 ibias_g0 0 0 sg13_hv_nmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-XL1 ibias_g1 ibias_g1 0 0 sg13_hv_nmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-XL2 ibias_g2 ibias_g2 0 0 sg13_hv_nmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-XL3 ibias_g3 ibias_g3 0 0 sg13_hv_nmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-XL4 ibias_g4 ibias_g4 0 0 sg13_hv_nmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-XL5 ibias_g5 ibias_g5 0 0 sg13_hv_nmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-XL6 ibias_g6 ibias_g6 0 0 sg13_hv_nmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-XL7 ibias_g7 ibias_g7 0 0 sg13_hv_nmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-XL8 ibias_g8 ibias_g8 0 0 sg13_hv_nmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-XL9 ibias_g9 ibias_g9 0 0 sg13_hv_nmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-XL10 ibias_g10 ibias_g10 0 0 sg13_hv_nmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-XLA ibias_amp ibias_amp 0 0 sg13_hv_nmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-Cc0 c0 0 0.5p
-Cc1 c1 0 0.5p
-Cc2 c2 0 0.5p
-Cvf vfine 0 0.7p
-Vsup vdd 0 {vdd}
-Vcal calsrc 0 @RAMP@
-Rcal calsrc vcal 1k
+    set body [amaf::bench::top $from $range [write_nodesets ${tag}_from $nodes]]
+    set body [string map [list "Vcal calsrc 0 {vcal}" "Vcal calsrc 0 PWL($pwl)"] $body]
+    append body [string map [list @STOP@ [format %.4g $time] \
+        @FROM@ [format %.4g [expr {$time - 0.1e-6}]] @TAG@ $tag] {
 * The bias stops with "timestep too small" at comparator edges under the default abstol.
-.options method=gear reltol=1e-4 abstol=1e-13
+.options abstol=1e-13
 .control
   tran @STEP@ @STOP@ @FROM@ @STEP@
   set wr_singlescale
   set wr_vecnames
-  wrdata @TAG@_tune_state.txt all
+  wrdata @TAG@_move_state.txt all
 .endc
 }]
-        if {![catch {amaf::bench::ngspice [amaf::bench::deck ${tag}_tune $body $override]} message]} {
-            break
+    transient ${tag}_move $body $override
+    whole_nodes [read_last_point [file join [amaf::bench::workdir] ${tag}_move_state.txt]]
+}
+
+# Whole-filter transients stop with "timestep too small" in the bias at some comparator, logic
+# and supply edges, at steps that depend on the ramp (a power-up at 20 ns in the nominal part
+# at tt), so a run that stops is run once more at 7 ns.
+proc amaf::filter::transient {name body override} {
+    foreach step {20n 7n} {
+        set deck [amaf::bench::deck $name [string map [list @STEP@ $step] $body] $override]
+        if {![catch {amaf::bench::ngspice $deck} message]} {
+            return
         }
-        set handle [open [file join [amaf::bench::workdir] ${tag}_tune.log]]
+        set handle [open [file rootname $deck].log]
         set text [read $handle]
         close $handle
-        if {$step eq "7n" || [string first "Timestep too small" $text] < 0} {
+        if {$step eq "7n" || [string first "timestep too small" [string tolower $text]] < 0} {
             error $message
         }
+        file rename -force [file rootname $deck].log [file rootname $deck]_20n.log
     }
-    return [read_last_point [file join [amaf::bench::workdir] ${tag}_tune_state.txt]]
+}
+
+proc amaf::filter::whole_nodes {values} {
+    set nodes {}
+    dict for {node value} $values {
+        if {[string match xdut.* $node]} {
+            dict set nodes $node $value
+        }
+    }
+    return $nodes
 }
 
 # Node voltages at the last time point of a wrdata file with a single scale and vector names.
@@ -160,48 +155,6 @@ proc amaf::filter::read_operating_point {path prefix} {
     return $values
 }
 
-# Whole-filter node voltages at the end of a power-up transient: the supply ramps from 0 V in
-# 1 us with Vcal held, and the last point after 12 us is kept. Newton's method from the tuning
-# nodes alone failed on the first whole-filter point at ss, and from a solution at 3.3 V and
-# 27 C it failed at ff_cold's 3.6 V and 0 C, so each new supply, temperature or range starts here.
-proc amaf::filter::seed {tag vcal vdd override range} {
-    set body [amaf::bench::top $vcal $range {} {PWL(0 0 1u {vdd})}]
-    append body [string map [list @TAG@ $tag] {
-.control
-  tran 20n 12u 11.8u 20n
-  set wr_singlescale
-  set wr_vecnames
-  wrdata @TAG@_seed_state.txt all
-.endc
-}]
-    amaf::bench::ngspice [amaf::bench::deck ${tag}_seed $body $override]
-    set values {}
-    dict for {node value} [read_last_point [file join [amaf::bench::workdir] ${tag}_seed_state.txt]] {
-        if {[string match xdut.* $node]} {
-            dict set values $node $value
-        }
-    }
-    return $values
-}
-
-# Nodesets of the whole deck at a new Vcal, written to a file that the deck includes.
-proc amaf::filter::nodesets {tag vcal vdd override {range 0}} {
-    variable previous
-    variable previous_for
-    set key [list $vdd $override $range]
-    if {$previous eq {} || $previous_for ne $key} {
-        set previous [seed $tag $vcal $vdd $override $range]
-        set previous_for $key
-    }
-    set values $previous
-    dict for {node value} [tuning_point $tag $vcal $vdd $override] {
-        if {[regexp {^(xtune\.|c[012]$|vfine$)} $node]} {
-            dict set values xdut.$node $value
-        }
-    }
-    write_nodesets $tag $values
-}
-
 proc amaf::filter::write_nodesets {tag values} {
     set path [file join [amaf::bench::workdir] ${tag}_nodesets.inc]
     set out [open $path w]
@@ -212,53 +165,84 @@ proc amaf::filter::write_nodesets {tag values} {
     return ".include $path"
 }
 
-proc amaf::filter::state_probe {tag} {
-    return [string map [list @TAG@ $tag] {
-  print all > @TAG@_op.txt
-  let code = (v(xdut.c0) gt v(vdd)/2) + 2*(v(xdut.c1) gt v(vdd)/2) + 4*(v(xdut.c2) gt v(vdd)/2)
-  echo "code_read $&code"
-  let t1 = v(xdut.xtune.t1) gt v(vdd)/2
-  let t2 = v(xdut.xtune.t2) gt v(vdd)/2
-  let t3 = v(xdut.xtune.t3) gt v(vdd)/2
-  let t4 = v(xdut.xtune.t4) gt v(vdd)/2
-  let t5 = v(xdut.xtune.t5) gt v(vdd)/2
-  let t6 = v(xdut.xtune.t6) gt v(vdd)/2
-  let t7 = v(xdut.xtune.t7) gt v(vdd)/2
-  echo "states_read $&t1 $&t2 $&t3 $&t4 $&t5 $&t6 $&t7"}]
+# CODE
+# Code from node voltages. A comparator output or code line more than a tenth of the supply
+# from both rails is undecided and fails the run.
+proc amaf::filter::code_of {nodes vdd} {
+    foreach index {1 2 3 4 5 6 7} {
+        set name xdut.xtune.t$index
+        if {![dict exists $nodes $name]} {
+            error "no $name in the whole-filter state"
+        }
+        set level [dict get $nodes $name]
+        if {$level > 0.1 * $vdd && $level < 0.9 * $vdd} {
+            error "comparator $index undecided at [format %.3f $level] V"
+        }
+    }
+    set code 0
+    foreach bit {c0 c1 c2} weight {1 2 4} {
+        if {![dict exists $nodes xdut.$bit]} {
+            error "no xdut.$bit in the whole-filter state"
+        }
+        set level [dict get $nodes xdut.$bit]
+        if {$level > 0.1 * $vdd && $level < 0.9 * $vdd} {
+            error "code line $bit undecided at [format %.3f $level] V"
+        }
+        if {$level > $vdd / 2} {
+            incr code $weight
+        }
+    }
+    return $code
 }
 
-# Reads the code and keeps the comparator states for the next run.
-proc amaf::filter::read_state {log tag vcal} {
-    variable states
-    variable previous
-    if {![regexp {code_read ([0-9.]+)} $log -> code]} {
-        error "no tuning code in the ngspice log"
+# Power-up, or a move at the same conditions, then the operating point and the analyses of
+# control. Returns the ngspice log and keeps the new point.
+proc amaf::filter::run_whole {tag vcal vdd override range control {via {}}} {
+    variable points
+    variable current
+    set key [list $vdd $override $range]
+    if {[dict exists $points $key] && $via eq {} && abs([dict get $points $key vcal] - $vcal) < 1e-9} {
+        set nodes [dict get $points $key nodes]
+    } elseif {$current eq $key} {
+        set point [dict get $points $key]
+        set nodes [move $tag [dict get $point vcal] $via $vcal [dict get $point nodes] $override $range]
+    } elseif {$via eq {}} {
+        set nodes [seed $tag $vcal $override $range]
+    } else {
+        set nodes [seed $tag [lindex $via 0] $override $range]
+        set nodes [move $tag [lindex $via 0] [lrange $via 1 end] $vcal $nodes $override $range]
     }
-    if {![regexp {states_read ([0-9. ]+)} $log -> found] || [llength $found] != 7} {
-        error "no comparator states in the ngspice log"
+    set settled [code_of $nodes $vdd]
+    set current $key
+
+    set body [amaf::bench::top $vcal $range [write_nodesets $tag $nodes]]
+    append body [string map [list @TAG@ $tag] $control]
+    set log [amaf::bench::ngspice [amaf::bench::deck $tag $body $override]]
+    set nodes [read_operating_point [file join [amaf::bench::workdir] ${tag}_op.txt] xdut.]
+    set code [code_of $nodes $vdd]
+    if {$code != $settled} {
+        error "operating point at Vcal $vcal V holds code $code, the settled transient code $settled"
     }
-    set states [lmap value $found { expr {int(round($value))} }]
-    set previous [read_operating_point [file join [amaf::bench::workdir] ${tag}_op.txt] xdut.]
-    set_thresholds $previous $vcal
-    return [expr {int(round($code))}]
+    dict set points $key [dict create vcal $vcal code $code nodes $nodes]
+    return $log
 }
 
-# The divider ratio comes from the same operating point, so the thresholds include its error.
-proc amaf::filter::set_thresholds {values vcal} {
-    variable thresholds
-    if {![dict exists $values xdut.xtune.vhalf] || $vcal <= 0} {
-        error "no divider output in the operating point"
-    }
-    set ratio [expr {[dict get $values xdut.xtune.vhalf] / $vcal}]
-    set thresholds [lmap index {1 2 3 4 5 6 7} {
-        expr {[dict get $values xdut.xtune.tap$index] / $ratio}
-    }]
+# The part is switched off: the next run at any conditions powers up.
+proc amaf::filter::power_down {} {
+    variable points {}
+    variable current {}
 }
 
-# A power-up sets the comparators high. The last whole-filter solution stays as a starting guess
-# for Newton's method only: with none, the untrimmed point at 1.625 V failed to converge.
-proc amaf::filter::power_up {} {
-    variable states {1 1 1 1 1 1 1}
+proc amaf::filter::code {} {
+    variable points
+    variable current
+    dict get $points $current code
+}
+
+proc amaf::filter::vfine {} {
+    variable points
+    variable current
+    dict get $points $current nodes xdut.vfine
 }
 
 # Linear in log frequency between sweep points; a frequency outside the sweep fails.
@@ -278,78 +262,84 @@ proc amaf::filter::interpolate {pairs f} {
     error "frequency $f lies outside the measured sweep"
 }
 
-# WHOLE-FILTER RUNS
-# One deck of the whole filter with its nodesets, and the ngspice log. Under mismatch, Newton's
-# method from the last solution failed at some code steps of the trim (eight samples at tt, at
-# the step from code 3 to 4), so a failed run is run once more from a new power-up seed.
-proc amaf::filter::run_whole {tag vcal vdd override range control} {
-    variable previous
-    foreach attempt {1 2} {
-        set body [amaf::bench::top $vcal $range [nodesets $tag $vcal $vdd $override $range]]
-        append body [string map [list @TAG@ $tag @STATE@ [state_probe $tag]] $control]
-        set deck [amaf::bench::deck $tag $body $override]
-        if {![catch {amaf::bench::ngspice $deck} log]} {
-            return $log
-        }
-        if {$attempt == 2} {
-            error $log
-        }
-        file rename -force [file rootname $deck].log [file rootname $deck]_first.log
-        set previous {}
-    }
-}
-
 # TRIM CALLBACK
-# Gain in dB at the requested frequencies, at 3.3 V and 27 C.
-proc amaf::filter::trim_measure {vcal frequencies} {
+# Gain in dB at the requested frequencies, at 3.3 V and 27 C. Each step prints one line.
+proc amaf::filter::trim_measure {vcal frequencies via} {
     variable calls
     incr calls
+    set start [clock milliseconds]
     set tag trim_[format %03d $calls]
-    set log [run_whole $tag $vcal 3.3 [amaf::bench::trim_conditions] 0 {
+    run_whole $tag $vcal 3.3 [amaf::bench::trim_conditions] 0 {
 .control
   op
-@STATE@
+  print all > @TAG@_op.txt
   ac dec 100 1e5 1.02e7
   let gain = v(outp)-v(outn)
   wrdata @TAG@.txt gain
 .endc
-}]
-    read_state $log $tag $vcal
+} $via
     set pairs [amaf::bench::gain_db_pairs [file join [amaf::bench::workdir] $tag.txt]]
-    lmap f $frequencies { interpolate $pairs $f }
+    set gains [lmap f $frequencies { interpolate $pairs $f }]
+    set route [expr {$via eq {} ? "" : " from [join [lmap point $via { format %.4f $point }] {, }] V"}]
+    puts [format "trim step %d: Vcal %.4f V%s, code %d, vfine %.4f V, cutoff %.4f MHz, %.1f s" \
+        $calls $vcal $route [code] [vfine] [expr {[amaf::trim::cutoff $frequencies $gains] / 1e6}] \
+        [expr {([clock milliseconds] - $start) / 1000.0}]]
+    return $gains
 }
 
-# The trim's best Vcal is used even when the target lies in a keep-out zone, and its error is
-# printed beside it.
+# The trim's best Vcal is used even when the target lies between two codes' windows, and its
+# error is printed beside it.
 proc amaf::filter::trim {} {
     variable calls 0
-    power_up
-    amaf::trim::run amaf::filter::trim_measure -target 5.88e6
+    power_down
+    set result [amaf::trim::run amaf::filter::trim_measure -target 5.88e6]
+    dict for {name bracket} [dict get $result edges] {
+        lassign $name edge comparator
+        lassign $bracket inside outside
+        set where [expr {$outside eq {} ? "beyond [format %.4f $inside] V" : \
+            "between [format %.4f $inside] and [format %.4f $outside] V"}]
+        puts "trim edge: comparator $comparator [expr {$edge eq "rise" ? "rises" : "falls"}] $where"
+    }
+    puts [format "trim result: Vcal %.4f V in code %d, cutoff %.4f MHz, %s after %d measurements" \
+        [dict get $result vcal] [dict get $result segment] [expr {[dict get $result fc] / 1e6}] \
+        [dict get $result status] [dict get $result calls]]
+    power_down
+    return $result
 }
 
 # MEASUREMENT AT THE CORNER
 # Full-range AC, 100 kHz to 100 MHz, at the corner's supply and temperature with Vcal held.
 proc amaf::filter::response {tag vcal range} {
-    set log [run_whole $tag $vcal [amaf::bench::env SIGNOFF_VDD] {} $range {
+    run_whole $tag $vcal [amaf::bench::env SIGNOFF_VDD] {} $range {
 .control
   op
-@STATE@
+  print all > @TAG@_op.txt
   ac dec 100 1e5 1e8
   let gain = v(outp)-v(outn)
   wrdata @TAG@.txt gain
 .endc
-}]
-    return [list [file join [amaf::bench::workdir] $tag.txt] [read_state $log $tag $vcal]]
+}
+    return [list [file join [amaf::bench::workdir] $tag.txt] [code]]
 }
 
-# Output noise density over 100 Hz to 100 MHz, and the gain at 100 kHz for the SNR.
+# Output noise density over 100 Hz to 100 MHz, from the full-range point at the same Vcal.
 proc amaf::filter::noise {tag vcal} {
     run_whole $tag $vcal [amaf::bench::env SIGNOFF_VDD] {} 0 {
 .control
+  op
+  print all > @TAG@_op.txt
   noise v(outp,outn) vsig dec 20 100 1e8
   setplot noise1
   wrdata @TAG@.txt onoise_spectrum
 .endc
 }
     return [file join [amaf::bench::workdir] $tag.txt]
+}
+
+# Nodesets of a power-up at the corner with Vcal held, for benches that write their own decks.
+proc amaf::filter::power_up_nodesets {tag vcal range} {
+    power_down
+    set nodes [seed $tag $vcal {} $range]
+    code_of $nodes [amaf::bench::env SIGNOFF_VDD]
+    write_nodesets ${tag}_seed $nodes
 }

@@ -19,6 +19,7 @@ Rcal calsrc vcal 1k
 Vrange rangesrc 0 {range*vdd}
 Rrange rangesrc range 1k
 @EXTRA@
-.options method=gear reltol=1e-4
+* Newton needs more than the default 100 iterations from a power-up that is still creeping.
+.options method=gear reltol=1e-4 itl1=1000
 }]
 }
