@@ -104,7 +104,7 @@ second-caps: venv extracted
 	  --intro "make second-caps ran the whole filter in full range at Vcal 1.625 V with the ladder as drawn and with every half-range capacitor taken out of a copy of it (switches and keepers kept). The ripple must agree within 0.02 dB."
 
 # Whole filter at the typical corner, trimmed, with its response figures
-filter-tt: venv
+filter-tt: venv extracted
 	signoff sim signoff/amaf.toml filter --corner tt --samples 0
 
 clean:

@@ -160,6 +160,26 @@ XMO19 co19 vbp vdd vdd sg13_hv_pmos w=20u l=4u ng=2 as=6p ad=3p ps=41.2u pd=20.6
 XMK19 ibias_t7 vcp co19 vdd sg13_hv_pmos w=20u l=1u ng=2 as=6p ad=3p ps=41.2u pd=20.6u
 
 * WIRING ESTIMATES
+* Every internal node carries its wiring too. Without it the start-up and PTAT nodes had only
+* gate and junction capacitance, and slow supply ramps stopped in the solver at their release.
+Cwvbn vbn vss 50f
+Cwgs gs vss 50f
+Cwgst gst vss 20f
+Cwbst bst vss 20f
+Cwvgn vgn vss 50f
+Cwea ea vss 30f
+Cweb eb vss 30f
+Cweq eq vss 50f
+Cwes es vss 30f
+Cwsc sc vss 30f
+Cwgb gb vss 30f
+Cwtb tb vss 30f
+Cwxo xo vss 20f
+Cwvc1 vc1 vss 20f
+Cwvt vt vss 30f
+Cwvx vx vss 30f
+Cwvcmo vcmo vss 20f
+Cwvcmr vcmr vss 30f
 Cwvbp vbp vss 100f
 Cwvcp vcp vss 100f
 Cwvgp vgp vss 50f

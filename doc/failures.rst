@@ -139,6 +139,15 @@ vbg rising from 0.57 to 0.93 V and the comparators flipping code 0 as vbg rises,
 at 0.8714 V to within 0.1 mV. The same deck with backward Euler (maxord=1) runs through to code
 4 and a common mode of 1.601 V, so the ramp bench integrates with backward Euler.
 
+The ramp of 10 ms then stopped at ss_cold at 3.6 ms (vdd 1.08 V) at vbn as the constant-gm core
+came on, and at ff_cold at 2.4 ms in a pnpMPA device, with backward Euler and with gmin raised.
+The same ramp saved from 3.5 ms ran past the stop, so it again depended on the step sequence.
+The start-up and PTAT nodes of amaf_bias had no wiring capacitance in the schematic, only gate
+and junction capacitance. Each internal node of amaf_bias now carries a wiring estimate of 20 to
+50 fF, and the ss_cold deck with them ran through 3.6 ms. Between 2.2 and 2.3 V of supply, still
+below the 3.0 V minimum, the residue loop's vfine jitters by about 30 mV from step to step while
+vbg has not yet reached 1.2 V, which holds the step near 10 ns and makes the 10 ms ramp slow.
+
 Range edge throws the output common mode
 ----------------------------------------
 

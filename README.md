@@ -83,19 +83,28 @@ whose parts are not built yet. The stretch rows ripple_tight, dg and dp are miss
 
 ## Getting started
 
-The sign-off command `signoff` must be installed, with ngspice, tclsh and the IHP SG13G2 kit
-under `$PDK_ROOT`. The measurement helpers need numpy and scipy, which `.ci/run` installs into
-`build/venv`.
+The project needs the sign-off command `signoff`, ngspice, tclsh, Magic and the IHP SG13G2 kit
+under `$PDK_ROOT`, and a Python with KLayout's module in `$PYTHON_EXE` for the layout scripts.
+The Makefile builds its own venv in `build/venv` with numpy, scipy and pytest for the measurement
+helpers, and draws and extracts amaf_gm before any target that simulates it.
 
 ```
 make filter-tt      # trims the whole filter at the typical corner and prints its response figures
 make test           # measurement helper tests (pytest) and Tcl tests (ladder synthesis, trim)
 ```
 
-`make signoff` runs `signoff run` on every configuration in `signoff/`, and `make check` runs the
-tests and the sign-off together, as `.ci/run` does. Only a run whose last line reads
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on `signoff/pending`,
-which lists each unmet row with its figure and each part not built yet.
+`make signoff` runs `signoff run` on every configuration in `signoff/` (amaf.toml for the whole
+filter, amaf_gm.toml for the drawn transconductor), and `make check` runs the tests and the
+sign-off together, as `.ci/run` does. Only a run whose last line reads SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that every failing item is on `signoff/pending`, which lists each unmet row
+with its figure and each part not built yet.
+
+Records that take too long for CI are make targets that run `signoff sim` on
+`signoff/offci/amaf_offci.toml` and write their results into `doc/`: `make crossings` (each
+block's shortest bench at six corners outside the locked four), `make ramps` (whole-filter
+start-up on supply ramps of 1 us, 1 ms and 10 ms), `make drift` (trimmed cutoff over 0 to 70 C
+at each process) and `make second-caps` (full range with and without the half-range capacitors).
+`make layout-plot` redraws the layout picture in `doc/`.
 
 ## Layout of the repository
 
@@ -106,4 +115,5 @@ which lists each unmet row with its figure and each part not built yet.
 | scripts/ | ladder synthesis and trim procedure (Tcl), measurement helpers (Python) |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | helper tests, Tcl tests, test inputs and planted faults |
-| doc/ | design review table and design failures |
+| layout/ | Magic script that draws amaf_gm, the GDS finishing step and the layout plot |
+| doc/ | design review table, design failures and the off-CI records |
