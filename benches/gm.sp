@@ -6,15 +6,20 @@ Xbias vbg vcm ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 iamp it0 it1 it2 it3 
 
 * THD
 Xthd tip tin top ton top ton vcm vf c0 c1 c2 ib0 vdd 0 amaf_gm
-* The loads return to a copy of vcm: the bias's own vcm is a high-impedance node, and load
-* current into it moved the cell's reference with corner and mismatch.
-Evcm vcml 0 vcm 0 1
+* The loads return to a copy of vcm: load current into the bias's own vcm moved the cell's
+* reference with corner and mismatch. Every bench source takes vcm through a 1 ms low-pass, so
+* that no ideal source ties a transient to the bias: reading vcm directly, the first step of
+* some mismatch samples' transients stopped with "timestep too small" at xbias.vt.
+Evcmf vcmf 0 vcm 0 1
+Rvcmf vcmf vcmq 1k
+Cvcmf vcmq 0 1u
+Evcm vcml 0 vcmq 0 1
 XRtp top vcml 0 rppd w=1u l=3.4u b=0 m=1
 XRtn ton vcml 0 rppd w=1u l=3.4u b=0 m=1
 Ctp top 0 0.2p
 Ctn ton 0 0.2p
-Bsp sp 0 V = v(vcm) + amp*sin(6.283185307e6*time)
-Bsn sn 0 V = v(vcm) - amp*sin(6.283185307e6*time)
+Bsp sp 0 V = v(vcmq) + amp*sin(6.283185307e6*time)
+Bsn sn 0 V = v(vcmq) - amp*sin(6.283185307e6*time)
 Rsp sp tip 100
 Rsn sn tin 100
 
@@ -25,11 +30,11 @@ Cpn pon 0 5.06p
 * The cell alone is an open integrator, so a mismatch offset drove its outputs to a rail. Each
 * input takes its DC from the opposite output through 1 GH, which closes the differential loop
 * at DC only (6e10 ohm at 10 Hz), and its AC from the source through 1 F.
-Bap ap 0 V = v(vcm)
+Bap ap 0 V = v(vcmq)
 Vap pipac ap DC 0 AC 0.5
 Cap pipac pip 1
 Lap pon pip 1e9
-Ban an 0 V = v(vcm)
+Ban an 0 V = v(vcmq)
 Van pinac an DC 0 AC -0.5
 Can pinac pin 1
 Lan pop pin 1e9

@@ -31,8 +31,9 @@ Vsup vdd 0 {vdd}
 Vsweep sweep 0 PWL(0 0 20u 0 170u 3.0 320u 0)
 Rsweep sweep vcal 1k
 * With the default abstol, and with steps above 0.1 us, the run stopped at falling comparator
-* edges with "timestep too small" reported in amaf_bias.
-.options method=gear reltol=1e-4 abstol=1e-13
+* edges with "timestep too small" reported in amaf_bias. With Gear's second order it still
+* stopped there at ss, 3.6 V, 0 C and at fs, 3.0 V, 70 C, so the sweep uses backward Euler.
+.options method=gear reltol=1e-4 abstol=1e-13 maxord=1
 
 .control
 save vdd vcal c0 c1 c2 xtune.vhalf xtune.tap1 xtune.tap2 xtune.tap3 xtune.tap4 xtune.tap5 xtune.tap6 xtune.tap7 xtune.t1 xtune.t2 xtune.t3 xtune.t4 xtune.t5 xtune.t6 xtune.t7

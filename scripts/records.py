@@ -59,7 +59,7 @@ def main(argv=None):
         if args.mode == "rows":
             for row, verdict, detail in rows:
                 records.append([bench, corner, row, verdict, detail])
-                if not verdict.startswith("met"):
+                if not verdict.startswith(("met", "measured")):
                     misses.append(f"{row} at {corner} ({bench}): {verdict}, {detail}")
         else:
             if not figures and not failures:
