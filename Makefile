@@ -84,8 +84,9 @@ crossings: venv extracted
 
 ramps: venv extracted
 	rm -rf build/ramps && mkdir -p build/ramps
-	for corner in $(LOCKED_CORNERS); do echo ramps ramps $$corner; done | $(SIM_EACH)
-	$(RECORD) figures build/ramps/ramps__*.log --config $(OFFCI) --out doc/startup_ramps.rst \
+	for corner in $(LOCKED_CORNERS); do for bench in ramps ramp_slow; do \
+	  echo ramps $$bench $$corner; done; done | $(SIM_EACH)
+	$(RECORD) figures build/ramps/*__*.log --config $(OFFCI) --out doc/startup_ramps.rst \
 	  --title "Start-up on supply ramps" \
 	  --intro "The whole filter was powered up by make ramps from supply ramps of 1 us, 1 ms and 10 ms with the input at vref and Vcal held at 1.625 V, the middle of code 4. Each ramp reports the code reached, vbg, the output common mode and the time after the end of the ramp for the common mode to settle within 20 mV (negative where it settled before the supply reached its final value)."
 
@@ -101,7 +102,7 @@ second-caps: venv extracted
 	for corner in $(LOCKED_CORNERS); do echo second_caps second_caps $$corner; done | $(SIM_EACH)
 	$(RECORD) figures build/second_caps/second_caps__*.log --config $(OFFCI) \
 	  --out doc/second_capacitors.rst --title "Full range with and without the half-range capacitors" \
-	  --intro "make second-caps ran the whole filter in full range at Vcal 1.625 V with the ladder as drawn and with every half-range capacitor taken out of a copy of it (switches and keepers kept). The ripple must agree within 0.02 dB."
+	  --intro "make second-caps trimmed each part at 3.3 V and 27 C and ran the whole filter in full range at the corner with Vcal held, with the ladder as drawn, with its floating second capacitors (C2 and C4) taken out of a copy of it and with every half-range capacitor taken out (switches and keepers kept). The ripple without the floating capacitors must agree within 0.02 dB."
 
 # Whole filter at the typical corner, trimmed, with its response figures
 filter-tt: venv extracted

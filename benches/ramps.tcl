@@ -9,7 +9,18 @@ cd [amaf::bench::workdir]
 set vcal 1.625
 set expected_code 4
 
-foreach {tag ramp} {1us 1e-6 1ms 1e-3 10ms 1e-2} {
+# The ramps to run can be named on the command line (1us 1ms 10ms), all three by default.
+set ramps {1us 1e-6 1ms 1e-3 10ms 1e-2}
+if {$argc > 0} {
+    set ramps [concat {*}[lmap tag $argv {
+        if {![dict exists $ramps $tag]} {
+            error "unknown ramp $tag"
+        }
+        list $tag [dict get $ramps $tag]
+    }]]
+}
+
+foreach {tag ramp} $ramps {
     # The step is held to a thousandth of the ramp, and to 200 ns for the fast one, so that the
     # start-up circuits' release is resolved rather than stepped over.
     set step [expr {max(min($ramp / 100.0, 200e-9), $ramp / 1000.0)}]

@@ -1,12 +1,14 @@
-# Full-range response at a fixed Vcal with the ladder as drawn, with its floating second
-# capacitors (C2 and C4, parked at vcm in full range) taken out, whose ripple must agree within
-# 0.02 dB, and with every half-range capacitor taken out. The copies keep switches and keepers.
-# The grounded half-range capacitors are expected to differ, because the full-range elements are
-# drawn less what their off bottom-plate switches hang on the node.
+# Trims at 3.3 V and 27 C, then measures the full-range response at the corner with Vcal held,
+# with the ladder as drawn, with its floating second capacitors (C2 and C4, parked at vcm in
+# full range) taken out, whose ripple must agree within 0.02 dB, and with every half-range
+# capacitor taken out. The copies keep switches and keepers. The grounded half-range capacitors
+# are expected to differ, because the full-range elements are drawn less what their off
+# bottom-plate switches hang on the node.
 set here [file dirname [info script]]
 source [file join $here lib bench.tcl]
 source [file join $here lib top.tcl]
 source [file join $here lib filter.tcl]
+source [file join $here .. scripts trim.tcl]
 source [file join $here lib measure.tcl]
 
 cd [amaf::bench::workdir]
@@ -16,7 +18,7 @@ set source [file join $amaf::bench::root circuits amaf_ladder.spice]
 set handle [open $source]
 set text [read $handle]
 close $handle
-foreach {variant pattern} {floating {^XC[A-Z]*[24]h[pn]\s} half {^XC[A-Z0-9]+h[pn]\s}} {
+foreach {variant pattern} {floating {^XCC[24]h[pn]\s} half {^XC[A-Z0-9]+h[pn]\s}} {
     set removed 0
     set kept {}
     foreach line [split $text \n] {
@@ -58,8 +60,10 @@ proc amaf::bench::deck {name body {override {}}} {
     return $path
 }
 
+# TRIM
+set vcal [dict get [amaf::filter::trim] vcal]
+
 # RESPONSES
-set vcal 1.625
 set figures {}
 foreach variant {drawn floating half} {
     amaf::filter::power_down

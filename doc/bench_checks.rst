@@ -2,7 +2,7 @@ Bench conditions read from the logs
 ===================================
 
 What was read in the decks and ngspice logs of the ``signoff sim`` runs of 2026-12-22 on the
-schematic, and what was not.
+schematic, and of the ``.ci/run`` of commit a4483d7 on 2026-12-23, and what was not.
 
 Corner supply and temperature
 -----------------------------
@@ -27,3 +27,15 @@ Source, loads and edges
   the segment switches as transistors, so their edges are the circuit's own. The trim's settling
   transient ramps Vcal at 0.2 V/us and then 20 mV/us, through comparators and logic at transistor
   level.
+- In the run of a4483d7 the trim no longer settles the tuning interface in a deck of its own:
+  each state is a transient of the whole deck, a power-up whose supply ramps in 100 ns at a new
+  condition, or a move of Vcal at 0.2 V/us at the same one.
+
+Drawn transconductor
+--------------------
+
+- In the run of a4483d7, ``cells.spice`` of the filter bench at tt holds amaf_gm as the merged
+  extraction (its devices carry the layout's diffusion areas, such as ad=54.4p on the PMOS
+  cascodes against 24p in the schematic, and ng=16), and the filter bench's ``full.log`` at
+  ss_hot reads TEMP = 70 with vdd = 3.0 V in ``full_op.txt``. The other benches' netlists were
+  not read for this.

@@ -24,8 +24,9 @@ rows are those of ``signoff/amaf.toml``, tests are under ``tests/``.
      - Each floating second capacitor has the element's whole value, is switched at both node
        ends by transmission gates, and both plates are parked at vcm in full range
        (``circuits/amaf_ladder.spice``).
-     - Rows ripple and fc_half at every corner (filter bench). The run with and without the
-       second capacitors is not built yet and is listed in ``signoff/pending``.
+     - Rows ripple and fc_half at every corner (filter bench). ``make second-caps`` trims each
+       part and compares the full-range response with and without the floating second
+       capacitors (record ``doc/second_capacitors.rst``).
    * - R2
      - Comparators with thresholds up to 2.25 V and PMOS inputs stop at 3.0 V and 0 C.
      - high
@@ -38,8 +39,9 @@ rows are those of ``signoff/amaf.toml``, tests are under ``tests/``.
      - high
      - Constant-gm bias from an rppd, and a residue loop that servoes a replica triode against an
        rppd.
-     - Rows fc_full and fc_half at ss_hot and ss_cold. The off-CI sweep of the trimmed cutoff over
-       0 to 70 C is not run yet and is listed in ``signoff/pending``.
+     - Rows fc_full and fc_half at ss_hot and ss_cold. ``make drift`` sweeps the trimmed cutoff
+       over 0 to 70 C at six process corners in both ranges (record
+       ``doc/temperature_drift.rst``).
    * - R4
      - A start-up figure of zero passed for a core stuck at zero current.
      - high
@@ -138,6 +140,24 @@ rows are those of ``signoff/amaf.toml``, tests are under ``tests/``.
      - The cascode change of F2 keeps the pair's drains still. THD is 0.19 % or less at every
        code and fine level (0.3 % limit). DG and DP stay stretch rows, printed by the dgdp bench.
      - Rows thd_gm, thd_gm_mismatch, and the stretch rows dg and dp.
+   * - F4
+     - No filter figure under mismatch: the trim's nodesets came from a settle of the bias and
+       the tuning interface in a deck of their own, which drew other mismatch than the whole
+       filter, so a DC point near a comparator's window was asked of the wrong part.
+     - high
+     - Every state comes from the whole deck. A new condition starts from a power-up with Vcal
+       held, a transient moves Vcal to each new point, and the operating point from that settled
+       state must hold its code.
+     - Rows ripple_mismatch, atten_mismatch, fc_full_mismatch and fc_half_mismatch (filter
+       bench, 8 samples at tt, every sample measured and met).
+   * - F5
+     - One trim took 45 whole-filter runs (13 minutes at tt), and CI took 51 minutes.
+     - high
+     - Each bench trims on its own in 5 to 7 measurements: a code from segment middles, a secant
+       on the fine level, one clearance probe from each side, and a bisection only where both
+       neighbouring codes are blocked.
+     - ``tests/trim.test`` (parts with VBG 2 % off, a bisected threshold with 50 mV of
+       hysteresis, a 75-part sweep); wall and CPU time printed by ``.ci/run``.
    * - F6
      - A range edge threw the output common mode to 0.82 and 1.78 V for up to 3.4 us, because the
        bottom plates of the half-range capacitors had no DC path in full range and the parking
@@ -176,10 +196,12 @@ rows are those of ``signoff/amaf.toml``, tests are under ``tests/``.
      - Each block's shortest bench is run at six crossings outside them.
      - ``make crossings`` (record ``doc/corner_crossings.rst``).
    * - F11
-     - The trimmed cutoff's drift over temperature was not shown, and the half range drifts
-       further than the full one.
+     - The trimmed cutoff's drift over temperature was not shown, and the half range was seen to
+       drift further than the full one (-2.6 % against -1.6 % at ff, wcs, 70 C, 3.6 V).
      - medium
-     - None beyond R3's; the drift is recorded at each process.
+     - None beyond R3's. The record shows -1.17 to -1.47 % from 27 to 70 C in full range and
+       -1.21 to -1.34 % in half range, beyond the 1.0 % that R3 allotted to temperature, while
+       rows fc_full and fc_half still hold at ss_hot (5.817 and 2.957 MHz).
      - ``make drift`` (record ``doc/temperature_drift.rst``), helper ``drift_pct`` in
        ``tests/test_drift.py``.
    * - F12

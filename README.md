@@ -19,56 +19,65 @@ triode devices.
 
 ## Results
 
-Every figure below comes from the run of `.ci/run` on a clean clone of commit 7880ae9 on
-2026-12-22, whose `signoff run signoff/amaf.toml` ended SIGNOFF OPEN (wall time 3079 s). An
-earlier full run that day, before the four filter mismatch rows were put on the pending list,
-wrote the same `spec/values.csv` to the digit. All figures
-are from the schematic: no block is drawn or extracted yet, and the Verilog-A model does not
-exist yet. The filter, main and dgdp benches trim each process at 3.3 V and 27 C and then
-measure at the corner with Vcal held. The table was made from that run's `spec/values.csv` by
-`scripts/results_table.py`.
+Every figure below comes from the run of `.ci/run` on a clean clone of commit a4483d7 on
+2026-12-23, with an empty HOME. Its `signoff run signoff/amaf.toml` ended SIGNOFF OPEN, with only
+the rows of parts not built yet open, and its `signoff run signoff/amaf_gm.toml` ended SIGNOFF
+PASS. The run took 1308 s of wall time and 9035 s of CPU time on 8 cores. The table was made from
+that run's `spec/values.csv` by `scripts/results_table.py`.
+
+amaf_gm is drawn, so every figure of the table is simulated with its extraction (Magic's
+netlist with the fingers merged by `scripts/merge_fingers.py`), in the ladder and in the gm
+bench alike. The other blocks are simulated from their schematics, and the Verilog-A model does
+not exist yet. The filter, main and dgdp benches trim each part at 3.3 V and 27 C and then
+measure at the corner with Vcal held.
 
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | tt, mismatch samples |
 |---|---|---|---|---|---|---|---|
-| ripple | <= 0.5 | dB | 0.2637 | 0.2167 | 0.2069 | 0.3037 |  |
-| ripple_tight | <= 0.25 (stretch) | dB | 0.2637 | 0.2167 | 0.2069 | 0.3037 |  |
-| atten | >= 35 | dB | 42.32 | 42.3 | 42.29 | 42.41 |  |
-| fc_full | >= 5.6448, <= 6.1152 | MHz | 5.884 | 5.815 | 5.947 | 5.913 |  |
-| fc_half | >= 2.8224, <= 3.0576 | MHz | 2.915 | 2.876 | 2.942 | 2.939 |  |
-| fc_untrimmed | reported (stretch) | MHz | 5.68 | 4.652 | 4.752 | 7.033 |  |
-| snr | >= 50 | dB | 59.1 | 59.67 | 60.78 | 58.15 |  |
-| ripple_mismatch | <= 0.5 | dB | no value |  |  |  |  |
-| atten_mismatch | >= 35 | dB | no value |  |  |  |  |
-| fc_full_mismatch | >= 5.6448, <= 6.1152 | MHz | no value |  |  |  |  |
-| fc_half_mismatch | >= 2.8224, <= 3.0576 | MHz | no value |  |  |  |  |
-| thd_gm | <= 0.3 | % | 0.1971 | 0.4127 | 0.2703 | 0.168 |  |
-| thd_gm_mismatch | <= 0.3 | % |  |  |  |  | 0.1512 to 8.098 |
-| phase_gm | <= 1.0 | deg | 0.5988 | 0.6508 | 0.6672 | 0.5436 |  |
-| power | <= 40 | mW | 30.83 |  |  |  |  |
-| dg | <= 0.5 (stretch) | % | 1.546 |  |  |  |  |
-| dp | <= 0.5 (stretch) | deg | 0.9606 |  |  |  |  |
-| function_tt | >= 35 | dB | 57.31 |  |  |  |  |
-| function | >= 35 | dB | 57.31 | 58.24 | 50.65 | 50.42 |  |
-| pm_inamp | >= 60 | deg | 83 | 88.19 | 85.3 | 77.67 |  |
-| pm_inamp_cm | >= 45 | deg | 56.25 | 58.47 | 58.44 | 53.69 |  |
-| pm_ladder_cm | >= 45 | deg | 79.51 | 80.8 | 80.8 | 78.01 |  |
-| pm_residue | >= 45 | deg | 84.67 | 85.81 | 84.58 | 83.53 |  |
-| startup | <= 20 | us | 4.181 | 6.467 | 5.671 | 2.23 |  |
+| ripple | <= 0.5 | dB | 0.2702 | 0.1877 | 0.181 | 0.3546 |  |
+| ripple_tight | <= 0.25 (stretch) | dB | 0.2702 | 0.1877 | 0.181 | 0.3546 |  |
+| atten | >= 35 | dB | 42.92 | 42.78 | 42.77 | 43.05 |  |
+| fc_full | >= 5.6448, <= 6.1152 | MHz | 5.884 | 5.817 | 5.943 | 5.904 |  |
+| fc_half | >= 2.8224, <= 3.0576 | MHz | 3.008 | 2.957 | 3.021 | 3.039 |  |
+| fc_untrimmed | reported (stretch) | MHz | 5.467 | 4.502 | 4.594 | 6.73 |  |
+| snr | >= 50 | dB | 59.44 | 59.95 | 61.05 | 58.56 |  |
+| ripple_mismatch | <= 0.5 | dB |  |  |  |  | 0.2545 to 0.3353 |
+| atten_mismatch | >= 35 | dB |  |  |  |  | 42.62 to 43.15 |
+| fc_full_mismatch | >= 5.6448, <= 6.1152 | MHz |  |  |  |  | 5.881 to 5.889 |
+| fc_half_mismatch | >= 2.8224, <= 3.0576 | MHz |  |  |  |  | 3.005 to 3.017 |
+| thd_gm | <= 0.3 | % | 0.1448 | 0.1243 | 0.1889 | 0.1477 |  |
+| thd_gm_mismatch | <= 0.3 | % |  |  |  |  | 0.1334 to 0.1724 |
+| phase_gm | <= 1.0 | deg | 0.782 | 0.8821 | 0.8801 | 0.6862 |  |
+| power | <= 40 | mW | 31.02 |  |  |  |  |
+| dg | <= 0.5 (stretch) | % | 4.914 |  |  |  |  |
+| dp | <= 0.5 (stretch) | deg | 1.239 |  |  |  |  |
+| function_tt | >= 35 | dB | 44.94 |  |  |  |  |
+| function | >= 35 | dB | 44.94 | 38.83 | 36.52 | 41.61 |  |
+| pm_inamp | >= 60 | deg | 82.78 | 88.09 | 85.13 | 77.35 |  |
+| pm_inamp_cm | >= 45 | deg | 56.23 | 58.46 | 58.42 | 53.65 |  |
+| pm_ladder_cm | >= 45 | deg | 78.89 | 80.19 | 80.2 | 77.34 |  |
+| pm_residue | >= 45 | deg | 84.61 | 85.78 | 84.55 | 83.44 |  |
+| startup | <= 20 | us | 4.31 | 6.674 | 5.802 | 2.33 |  |
 | model_fc | <= 2 | % | no value |  |  |  |  |
 | logic_bench | <= 0 |  | no value |  |  |  |  |
 | logic_reset | <= 0 |  | no value |  |  |  |  |
 | flow_route | <= 0 |  | no value |  |  |  |  |
 | flow_slack_slow | >= 0 | ns | no value |  |  |  |  |
 | flow_slack_fast | >= 0 | ns | no value |  |  |  |  |
-| edge | <= 0.5 | dB | 0.1544 | 0.084 | 0.1013 | 0.21 |  |
+| edge | <= 0.5 | dB | 0.0376 | 0.0469 | 0.3756 | 0.1239 |  |
 | tuning_codes | <= 0 |  | 0 | 0 | 0 | 0 |  |
-| gm_rout | >= 400 |  | 444.4 | 390.9 | 462.8 | 452.9 |  |
+| pm_vbg | >= 45 | deg | 66.73 | 68.64 | 66.86 | 65.04 |  |
+| pm_ctat | >= 45 | deg | 81.62 | 83.65 | 80.56 | 80.37 |  |
+| pm_vcm | >= 45 | deg | 116 | 116.8 | 116.5 | 115.2 |  |
+| gm_rout | >= 400 |  | 1065 | 912.1 | 1156 | 1067 |  |
+| range_cm_excursion | <= 50 | mV | 16.57 | 12.75 | 13.22 | 20.75 |  |
+| range_cm_recovery | <= 2 | us | 0.4535 | 0.2893 | 0.2995 | 0.6693 |  |
 
-Not met or not measured, each with its reason on `signoff/pending`: thd_gm at ss_hot (third
-harmonic of the triode degeneration at the lowest codes), gm_rout at ss_hot, thd_gm under
-mismatch (vcm of the bias spreads with mismatch), the four filter rows under mismatch (the trim
-stops where the whole-filter operating point fails in code 4), and the model, logic and flow rows,
-whose parts are not built yet. The stretch rows ripple_tight, dg and dp are missed.
+The drawn transconductor's own configuration gives phase_gm on Magic's extraction alone of 0.755,
+0.853, 0.853 and 0.661 degree at tt, ss_hot, ss_cold and ff_cold (limit 1.0 degree), with zero
+DRC errors, an LVS match and its planted layout fault caught.
+
+Not met or not measured, each with its reason on `signoff/pending`: the model, logic and flow
+rows, whose parts are not built yet, and the stretch rows ripple_tight, dg and dp.
 
 ## Pins
 
