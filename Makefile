@@ -95,14 +95,14 @@ drift: venv extracted
 	for corner in $(PROCESS_CORNERS); do echo drift drift $$corner; done | $(SIM_EACH)
 	$(RECORD) figures build/drift/drift__*.log --config $(OFFCI) --out doc/temperature_drift.rst \
 	  --title "Cutoff over temperature" \
-	  --intro "Each part was trimmed by make drift at 3.3 V and 27 C, and its cutoff was then measured in both ranges at 0, 27 and 70 C with Vcal held, at the corner's process, supply and passives. drift_full_pct and drift_half_pct are the signed changes of largest magnitude from 27 C."
+	  --intro "Each part was trimmed by make drift at 3.3 V and 27 C, and its cutoff was then measured in both ranges at 0, 27 and 70 C with Vcal held, at the corner's process, supply and passives (the corner's own temperature in the table below is not used). drift_full_pct and drift_half_pct are the signed changes of largest magnitude from 27 C."
 
 second-caps: venv extracted
 	rm -rf build/second_caps && mkdir -p build/second_caps
 	for corner in $(LOCKED_CORNERS); do echo second_caps second_caps $$corner; done | $(SIM_EACH)
 	$(RECORD) figures build/second_caps/second_caps__*.log --config $(OFFCI) \
 	  --out doc/second_capacitors.rst --title "Full range with and without the half-range capacitors" \
-	  --intro "make second-caps trimmed each part at 3.3 V and 27 C and ran the whole filter in full range at the corner with Vcal held, with the ladder as drawn, with its floating second capacitors (C2 and C4) taken out of a copy of it and with every half-range capacitor taken out (switches and keepers kept). The ripple without the floating capacitors must agree within 0.02 dB."
+	  --intro "make second-caps trimmed each part at 3.3 V and 27 C and ran the whole filter in full range at the corner with Vcal held, with the ladder as drawn, with its floating second capacitors (C2 and C4) taken out of a copy of it and with every half-range capacitor taken out (switches and keepers kept). The ripple without the floating capacitors must agree within 0.02 dB. The grounded half-range capacitors move the response, because the full-range elements are drawn less what their off bottom-plate switches hang on the node."
 
 # Whole filter at the typical corner, trimmed, with its response figures
 filter-tt: venv extracted

@@ -148,6 +148,12 @@ and junction capacitance. Each internal node of amaf_bias now carries a wiring e
 below the 3.0 V minimum, the residue loop's vfine jitters by about 30 mV from step to step while
 vbg has not yet reached 1.2 V, which holds the step near 10 ns and makes the 10 ms ramp slow.
 
+At the corner crossings the tuning sweep stopped the same way at ss, 3.6 V, 0 C (207.7 us, at
+vbn) and, in the sign-off run, at ff_cold (219.5 us, in a pnpMPA device), both at falling
+comparator edges. With backward Euler the same decks ran through with no code error, so the
+tuning bench now integrates with it, and the crossings record holds the tuning bench run again at
+all six crossings after that change.
+
 Range edge throws the output common mode
 ----------------------------------------
 
@@ -194,3 +200,15 @@ schematic. Eleven such cells in the whole filter would have put CI far over its 
 nets back into one multi-finger device and keeps every wiring capacitor. At tt the gm bench on
 the merged netlist gives thd_gm 0.1450 %, gm_rout 1068.4 and phase_gm 0.777 degree, against
 0.1450 %, 1068.4 and 0.750 degree on Magic's own, in 2.0 CPU-minutes.
+
+gm bench transients lost under mismatch
+---------------------------------------
+
+In the first clean-clone CI run of this design, three of the eight mismatch samples of the gm bench
+stopped at the first step of one transient (2e-11 s, "timestep too small" at xbias.vt, the vcm
+follower's tail), so thd_gm_mismatch had no value. The bench's sources read v(vcm) directly:
+the THD drive, the phase cell's DC references and the load copy all tied ideal sources to the
+bias's vcm node. They now read vcm through a 1 ms low-pass (1 kohm and 1 uF), which holds the
+DC point and takes the bias out of the transient's ideal loops. The failing sample's deck then
+ran all 24 transients, with thd at the codes that had passed unchanged to three digits, and the
+next CI run measured every sample (0.133 to 0.172 %).
