@@ -71,7 +71,7 @@ PROCESS_CORNERS := tt ss_hot ff_cold ff_hot_wcs sf_hot fs_hot
 SIM_EACH = xargs -P $(JOBS) -n 3 sh -c 'echo "$$1 at $$2"; \
   signoff sim $(OFFCI) $$1 --corner $$2 --samples 0 --out build/$$0/$$1-$$2 \
   > build/$$0/$$1__$$2.log 2>&1; true'
-RECORD = python3 scripts/records.py
+RECORD = python3 scripts/records.py --run "make $@ of $$(date +%F) on commit $$(git rev-parse --short HEAD)"
 
 .PHONY: crossings ramps drift second-caps
 crossings: venv extracted
