@@ -99,7 +99,7 @@ helpers, and draws and extracts amaf_gm before any target that simulates it.
 
 ```
 make filter-tt      # trims the whole filter at the typical corner and prints its response figures
-make test           # measurement helper tests (pytest) and Tcl tests (ladder synthesis, trim)
+make test           # measurement helper tests (pytest) and Tcl tests (ladder synthesis, trim, logic levels)
 ```
 
 `make signoff` runs `signoff run` on every configuration in `signoff/` (amaf.toml for the whole
@@ -120,6 +120,7 @@ at each process) and `make second-caps` (full range with and without the half-ra
 | Folder | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit per block: leaves amaf_gm, amaf_inamp, amaf_cmp, amaf_enc, amaf_resid, amaf_bias; parents amaf_ladder, amaf_tune, amaf |
+| rtl/ | SystemVerilog of the encoder, amaf_enc |
 | benches/ | ngspice decks and Tcl command benches with their post scripts and shared library |
 | scripts/ | ladder synthesis and trim procedure (Tcl), measurement helpers (Python) |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
