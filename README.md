@@ -121,6 +121,7 @@ at each process) and `make second-caps` (full range with and without the half-ra
 |---|---|
 | circuits/ | one SPICE subcircuit per block: leaves amaf_gm, amaf_inamp, amaf_cmp, amaf_enc, amaf_resid, amaf_bias; parents amaf_ladder, amaf_tune, amaf |
 | rtl/ | SystemVerilog of the encoder, amaf_enc |
+| flow/ | OpenROAD flow script for the encoder, with its configuration, SDC and per-corner slack report |
 | benches/ | ngspice decks and Tcl command benches with their post scripts and shared library |
 | scripts/ | ladder synthesis and trim procedure (Tcl), measurement helpers (Python) |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
