@@ -73,7 +73,7 @@ SIM_EACH = xargs -P $(JOBS) -n 3 sh -c 'echo "$$1 at $$2"; \
   > build/$$0/$$1__$$2.log 2>&1; true'
 RECORD = python3 scripts/records.py --run "make $@ of $$(date +%F) on commit $$(git rev-parse --short HEAD)"
 
-.PHONY: crossings ramps drift second-caps
+.PHONY: crossings ramps drift second-caps code-step
 crossings: venv extracted
 	rm -rf build/crossings && mkdir -p build/crossings
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
@@ -103,6 +103,24 @@ second-caps: venv extracted
 	$(RECORD) figures build/second_caps/second_caps__*.log --config $(OFFCI) \
 	  --out doc/second_capacitors.rst --title "Full range with and without the half-range capacitors" \
 	  --intro "make second-caps trimmed each part at 3.3 V and 27 C and ran the whole filter in full range at the corner with Vcal held, with the ladder as drawn, with its floating second capacitors (C2 and C4) taken out of a copy of it and with every half-range capacitor taken out (switches and keepers kept). The ripple without the floating capacitors must agree within 0.02 dB. The grounded half-range capacitors move the response, because the full-range elements are drawn less what their off bottom-plate switches hang on the node."
+
+code-step: venv extracted
+	rm -rf build/code_step && mkdir -p build/code_step
+	for corner in $(LOCKED_CORNERS); do echo code_step code_step $$corner; done | $(SIM_EACH)
+	$(RECORD) figures build/code_step/code_step__*.log --config $(OFFCI) --out doc/code_step.rst \
+	  --title "Output at a code step" \
+	  --intro "make code-step powered the whole filter up at each corner with Vcal at 1.45 V (code 3) and a 1 MHz tone of 0.3 Vpp, and stepped Vcal to 1.55 V in 0.1 us at 20 us, so that comparator 4 switched and every code line changed (011 to 100). code_step_movement_mv is the largest deviation of the differential output from its final steady state after the step, code_step_steady_change_mv the largest difference between the steady states before and after, and code_step_settle_us the time after the step until the deviation stays within 1 % of the tone's amplitude."
+
+# DATASHEET
+# Plots from the last sign-off run's bench outputs and the model's records; RUN names that run.
+RUN ?= the sign-off run in build/signoff/amaf
+.PHONY: datasheet
+$(VENV)/plots-ready: $(VENV)/ready
+	$(PYTHON) -m pip install -q matplotlib
+	touch $@
+
+datasheet: $(VENV)/plots-ready
+	$(PYTHON) scripts/datasheet.py --run "$(RUN)" --signoff build/signoff/amaf --out doc
 
 # Whole filter at the typical corner, trimmed, with its response figures
 filter-tt: venv extracted

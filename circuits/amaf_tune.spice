@@ -45,7 +45,21 @@ Xcmp6 vhalf tap6 t6 ibias_t6 vdd vss amaf_cmp
 Xcmp7 vhalf tap7 t7 ibias_t7 vdd vss amaf_cmp
 
 * ENCODER
-Xenc t1 t2 t3 t4 t5 t6 t7 c0 c1 c2 vdd vss amaf_enc
+Xenc t1 t2 t3 t4 t5 t6 t7 e0 e1 e2 vdd vss amaf_enc
+
+* CODE LINE LOW-PASS
+* The encoder passes through other codes, 000 among them, for 1 to 3 ns at a thermometer step.
+* 100 kohm into 1 pF plus the switch gates gives about 140 ns, so such an excursion moves a
+* degeneration switch gate by under 3 % of the supply and no branch changes state.
+XRE0A e0 e0m vss rppd w=1u l=192u b=0 m=1
+XRE0B e0m c0 vss rppd w=1u l=192u b=0 m=1
+XCE0 c0 vss cap_cmim w=25.82u l=25.82u m=1
+XRE1A e1 e1m vss rppd w=1u l=192u b=0 m=1
+XRE1B e1m c1 vss rppd w=1u l=192u b=0 m=1
+XCE1 c1 vss cap_cmim w=25.82u l=25.82u m=1
+XRE2A e2 e2m vss rppd w=1u l=192u b=0 m=1
+XRE2B e2m c2 vss rppd w=1u l=192u b=0 m=1
+XCE2 c2 vss cap_cmim w=25.82u l=25.82u m=1
 
 * SEGMENT SELECT
 * inverted thermometer
@@ -153,4 +167,7 @@ Cwt7 tap7 vss 20f
 Cwc0 c0 vss 50f
 Cwc1 c1 vss 50f
 Cwc2 c2 vss 50f
+Cwe0 e0 vss 20f
+Cwe1 e1 vss 20f
+Cwe2 e2 vss 20f
 .ends amaf_tune

@@ -5,7 +5,7 @@ The plan's review, made before design, worked concrete cases through it and ran 
 simulation (R1 to R9). A second reading of the plan and the specification added cases S1 to S3,
 and the first transistor runs and the trim's own tests added D1 and D2. A review that ran the
 first cut's netlists at every corner, at crossings and under mismatch added F1 to F12, and the
-drawn transconductor added L1. Every case is kept below with what covers it now. Benches and
+drawn transconductor added L1. The encoder's views added V1 and V2. Every case is kept below with what covers it now. Benches and
 rows are those of ``signoff/amaf.toml``, tests are under ``tests/``.
 
 .. list-table::
@@ -219,3 +219,25 @@ rows are those of ``signoff/amaf.toml``, tests are under ``tests/``.
        and short (``layout/amaf_gm.tcl``).
      - Row phase_gm of ``signoff/amaf_gm.toml`` on the extracted cell, 0.66 to 0.85 degree at the
        four corners.
+   * - V1
+     - The static CMOS encoder passes through other codes, 000 among them, for 1 to 3 ns at each
+       thermometer step (power-up and every trim step), so for that moment every transconductor
+       could take code 0.
+     - medium
+     - The code lines reach the degeneration switches through 100 kohm of rppd into 1 pF of
+       cap_cmim (about 140 ns), so such an excursion moves a gate by under 3 % of the supply
+       (``circuits/amaf_tune.spice``).
+     - ``make code-step`` (record ``doc/code_step.rst``): at tt the encoder's own outputs showed
+       codes 7, 5 and 4 for under 0.1 ns while the gate lines crossed over smoothly in about
+       150 ns. The output moved by 0.88 to 1.74 mV on a 44 mV tone at the four corners and
+       settled within 1 % in 0.61 to 1.13 us; at tt, with the step at 14 us, it moved by
+       1.16 mV against 1.21 mV before the low-pass.
+   * - V2
+     - The RTL of the encoder must have the transistor encoder's function on all 128 input
+       words, bubbles included, and signoff's own logic check returns N/A for a configuration
+       without Liberty.
+     - medium
+     - ``rtl/amaf_enc.sv``. The rtl bench takes the transistor encoder's table from ngspice at
+       tt, failing any output farther than 10 % of the supply from a rail, and runs it against
+       the RTL in Icarus. The N/A of signoff's logic check is a 'tool:' row on the pending list.
+     - Rows logic_bench and logic_reset (rtl bench); planted fault rtl_wrong_index.

@@ -440,6 +440,57 @@ def edge_settling(time, value, edges, band, settle=1e-6):
     return excursion, recovery, results
 
 
+# CODE STEP
+
+def _sine_fit(time, value, f, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 16:
+        raise ValueError(f"too few samples between {start:g} and {stop:g} s")
+    t = time[inside]
+    basis = np.column_stack((np.ones_like(t), np.sin(2 * np.pi * f * t), np.cos(2 * np.pi * f * t)))
+    coefficients = np.linalg.lstsq(basis, value[inside], rcond=None)[0]
+    return coefficients
+
+
+def _sine(coefficients, f, t):
+    offset, sine, cosine = coefficients
+    return offset + sine * np.sin(2 * np.pi * f * t) + cosine * np.cos(2 * np.pi * f * t)
+
+
+def code_step(time, value, f, edge, periods=4, band_pct=1.0):
+    """Output movement of a tone record at a code step at `edge`.
+
+    The steady states before and after are sines with offset fitted at frequency f over
+    `periods` periods before the edge and at the end of the record. Returns the largest
+    deviation from the final sine after the edge, the largest difference between the two
+    steady states, and the time after the edge until the deviation stays within band_pct
+    of the final amplitude.
+    """
+    time, value = _clean_record(time, value)
+    if not f > 0:
+        raise ValueError("tone frequency must be positive")
+    span = periods / f
+    if not time[0] <= edge - span or not edge + span <= time[-1] - span:
+        raise ValueError(f"record {time[0]:g} to {time[-1]:g} s is too short around the edge at {edge:g} s")
+    before = _sine_fit(time, value, f, edge - span, edge)
+    after = _sine_fit(time, value, f, time[-1] - span, time[-1])
+    amplitude = float(np.hypot(after[1], after[2]))
+    if amplitude <= 0:
+        raise ValueError("no tone in the record")
+
+    later = time >= edge
+    t = time[later]
+    deviation = value[later] - _sine(after, f, t)
+    movement = float(np.max(np.abs(deviation)))
+    grid = np.linspace(0.0, 1.0 / f, 256)
+    change = float(np.max(np.abs(_sine(after, f, grid) - _sine(before, f, grid))))
+
+    band = band_pct / 100.0 * amplitude
+    outside = np.nonzero(np.abs(deviation) > band)[0]
+    settle = 0.0 if len(outside) == 0 else float(t[min(outside[-1] + 1, len(t) - 1)] - edge)
+    return movement, change, settle
+
+
 # WORST CASE
 
 def worst(values, larger_is_worse=True):
@@ -552,6 +603,13 @@ def _command_worst(args):
     return {"worst": worst(args.values, args.larger)}
 
 
+def _command_code_step(args):
+    time, vectors = read_real(args.file, 2 if args.diff else 1)
+    value = vectors[0] - vectors[1] if args.diff else vectors[0]
+    movement, change, settle = code_step(time, value, args.freq, args.edge)
+    return {"movement_mv": movement * 1e3, "steady_change_mv": change * 1e3, "settle_us": settle * 1e6}
+
+
 def _parser():
     common = argparse.ArgumentParser(add_help=False)
     common.add_argument("--name", action="append", default=[], metavar="OLD=NEW",
@@ -621,6 +679,12 @@ def _parser():
     order.add_argument("--smaller", dest="larger", action="store_false", help="smaller is worse")
     sub.add_argument("values", type=float, nargs="+")
     sub.set_defaults(run=_command_worst)
+    sub = commands.add_parser("code_step", parents=[common], help="output movement at a code step")
+    sub.add_argument("file")
+    sub.add_argument("--freq", type=float, required=True)
+    sub.add_argument("--edge", type=float, required=True)
+    sub.add_argument("--diff", action="store_true")
+    sub.set_defaults(run=_command_code_step)
     return parser
 
 
