@@ -37,6 +37,14 @@ signoff: all
 
 check: all test signoff
 
+# VERILOG-A MODEL
+.PHONY: model
+model: build/model/amaf.osdi
+
+build/model/amaf.osdi: model/amaf.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
 # LAYOUT
 # Always redrawn: the script is quick, and a fault build must never find a stale GDS.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -55,7 +63,7 @@ extracted: layout
 	signoff extract signoff/amaf_gm.toml amaf_gm
 	python3 scripts/merge_fingers.py build/extracted/amaf_gm.spice build/extracted/amaf_gm_merged.spice
 
-signoff: layout extracted
+signoff: layout extracted model
 
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/gds/amaf_gm.gds doc/amaf_gm_layout.png
@@ -73,7 +81,7 @@ SIM_EACH = xargs -P $(JOBS) -n 3 sh -c 'echo "$$1 at $$2"; \
   > build/$$0/$$1__$$2.log 2>&1; true'
 RECORD = python3 scripts/records.py --run "make $@ of $$(date +%F) on commit $$(git rev-parse --short HEAD)"
 
-.PHONY: crossings ramps drift second-caps code-step
+.PHONY: crossings ramps drift second-caps code-step model-records
 crossings: venv extracted
 	rm -rf build/crossings && mkdir -p build/crossings
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
@@ -103,6 +111,13 @@ second-caps: venv extracted
 	$(RECORD) figures build/second_caps/second_caps__*.log --config $(OFFCI) \
 	  --out doc/second_capacitors.rst --title "Full range with and without the half-range capacitors" \
 	  --intro "make second-caps trimmed each part at 3.3 V and 27 C and ran the whole filter in full range at the corner with Vcal held, with the ladder as drawn, with its floating second capacitors (C2 and C4) taken out of a copy of it and with every half-range capacitor taken out (switches and keepers kept). The ripple without the floating capacitors must agree within 0.02 dB. The grounded half-range capacitors move the response, because the full-range elements are drawn less what their off bottom-plate switches hang on the node."
+
+model-records: venv extracted model
+	rm -rf build/model_records && mkdir -p build/model_records
+	for corner in $(LOCKED_CORNERS); do echo model_records model_records $$corner; done | $(SIM_EACH)
+	$(RECORD) figures build/model_records/model_records__*.log --config $(OFFCI) \
+	  --out doc/model_records.rst --title "Model records" \
+	  --intro "make model-records took the Verilog-A model's parameters at each corner from the transistor filter and the extracted amaf_gm with Vcal held at 1.625 V, as the model bench does, and ran the model alone. thd_*vpp_pct is the output THD for a 1 MHz tone of the given input level in full range. delay_*_ns is the group delay at 100 kHz and delay_spread_*_ns its largest spread up to 5 MHz (full range) or 2.5 MHz (half range). fc_vcal_*_mhz is the full-range cutoff against Vcal from 0.5 to 2.5 V, through the model's tuning map: the comparator thresholds of the tuning interface, the extracted cell's Gm at each of the eight codes at the filter's fine level, and a residue span of 1.6 code steps."
 
 code-step: venv extracted
 	rm -rf build/code_step && mkdir -p build/code_step

@@ -212,3 +212,15 @@ bias's vcm node. They now read vcm through a 1 ms low-pass (1 kohm and 1 uF), wh
 DC point and takes the bias out of the transient's ideal loops. The failing sample's deck then
 ran all 24 transients, with thd at the codes that had passed unchanged to three digits, and the
 next CI run measured every sample (0.133 to 0.172 %).
+
+Model transconductor fit with a pole in the right half-plane
+------------------------------------------------------------
+
+The first fit of Gm(s) = gm (1 + s/wz)/(1 + s/wp) took the extracted cell's transadmittance from
+100 kHz to 100 MHz. There the cell's magnitude rises by 1.7 % while its phase lags by 0.45
+degree, which one real zero and pole cannot follow, and the fit at tt returned a nearly
+cancelling pair in the right half-plane (fz -65 MHz, fp -66 MHz). The compiled model refused
+both negative values as out of bounds, and the model run stopped. The fit now stops at 30 MHz,
+about five cutoffs, and keeps the pole in the left half-plane. The zero may lie in either
+half-plane, so the model takes a negative fz. At tt the fit gives a lag of 0.015 degree at 5.5
+MHz, against 0.014 degree read from the sweep itself.

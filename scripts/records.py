@@ -5,16 +5,27 @@ import sys
 from pathlib import Path
 
 ROW = re.compile(r"^row (\S+), ([^:]+): (.*)$")
-FIGURES = re.compile(r"^(\S+) (\S+): ((?:[A-Za-z0-9_]+=\S+(?:, )?)+)$")
+FIGURES = re.compile(r"^(\S+) (\S+): ((?:[A-Za-z0-9_]+=\S+(?:, )?)+?)(?: and (\d+) more)?$")
+RUNS = re.compile(r"runs in (\S+)$")
+VALUE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
 FAILURE = re.compile(r"^(\S+) (\S+): (.*)$")
 CORNER = re.compile(r'name = "(\S+)"\nprocess = "(\S+)"\nvdd = (\S+)\ntemp = (\S+)\n(?:res = "(\S+)")?')
 
 
 def read_log(path):
-    """Rows, figures and failure lines of one log; a log with none of them is an error."""
+    """Rows, figures and failure lines of one log; a log with none of them is an error.
+
+    signoff shortens a long line of figures to its first ones and "and N more". The whole set is
+    then read from the bench's command.log in the run's folder, which the log's last line names.
+    """
     rows, figures, failures = [], {}, []
+    shortened = None
+    folder = None
     for line in path.read_text().splitlines():
+        found = RUNS.search(line)
         if line.startswith("Not a sign-off"):
+            if found:
+                folder = Path(found.group(1))
             continue
         found = ROW.match(line)
         if found:
@@ -25,13 +36,33 @@ def read_log(path):
             for pair in found.group(3).split(", "):
                 name, value = pair.split("=", 1)
                 figures[name] = value
+            if found.group(4):
+                shortened = (found.group(1), found.group(2), len(figures) + int(found.group(4)))
             continue
         found = FAILURE.match(line)
         if found:
             failures.append(found.group(3))
+    if shortened:
+        figures = read_command_log(path, folder, *shortened)
     if not rows and not figures and not failures:
         raise ValueError(f"{path}: no row, figure or failure in the log")
     return rows, figures, failures
+
+
+def read_command_log(path, folder, bench, corner, count):
+    if folder is None:
+        raise ValueError(f"{path}: figures are shortened and the log names no run folder")
+    log = folder / bench / corner / "command.log"
+    if not log.is_file():
+        raise ValueError(f"{path}: figures are shortened and {log} is missing")
+    figures = {}
+    for line in log.read_text().splitlines():
+        found = VALUE.match(line.strip())
+        if found:
+            figures[found.group(1)] = found.group(2)
+    if len(figures) != count:
+        raise ValueError(f"{log}: {len(figures)} figures, the log announced {count}")
+    return figures
 
 
 def list_table(header, records):

@@ -92,8 +92,8 @@ rows, whose parts are not built yet, and the stretch rows ripple_tight, dg and d
 
 ## Getting started
 
-The project needs the sign-off command `signoff`, ngspice, tclsh, Magic and the IHP SG13G2 kit
-under `$PDK_ROOT`, and a Python with KLayout's module in `$PYTHON_EXE` for the layout scripts.
+The project needs the sign-off command `signoff`, ngspice, OpenVAF, tclsh, Magic and the IHP
+SG13G2 kit under `$PDK_ROOT`, and a Python with KLayout's module in `$PYTHON_EXE` for the layout scripts.
 The Makefile builds its own venv in `build/venv` with numpy, scipy and pytest for the measurement
 helpers, and draws and extracts amaf_gm before any target that simulates it.
 
@@ -112,7 +112,9 @@ Records that take too long for CI are make targets that run `signoff sim` on
 `signoff/offci/amaf_offci.toml` and write their results into `doc/`: `make crossings` (each
 block's shortest bench at six corners outside the locked four), `make ramps` (whole-filter
 start-up on supply ramps of 1 us, 1 ms and 10 ms), `make drift` (trimmed cutoff over 0 to 70 C
-at each process) and `make second-caps` (full range with and without the half-range capacitors).
+at each process), `make second-caps` (full range with and without the half-range capacitors) and
+`make model-records` (THD against input level, group delay and the cutoff against Vcal, on the
+Verilog-A model with its parameters taken at each corner).
 `make layout-plot` redraws the layout picture in `doc/`.
 
 ## Layout of the repository
@@ -127,4 +129,5 @@ at each process) and `make second-caps` (full range with and without the half-ra
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | helper tests, Tcl tests, test inputs and planted faults |
 | layout/ | Magic script that draws amaf_gm, the GDS finishing step and the layout plot |
+| model/ | Verilog-A model of the filter, compiled by OpenVAF (`make model`) |
 | doc/ | design review table, design failures and the off-CI records |
