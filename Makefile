@@ -81,7 +81,7 @@ SIM_EACH = xargs -P $(JOBS) -n 3 sh -c 'echo "$$1 at $$2"; \
   > build/$$0/$$1__$$2.log 2>&1; true'
 RECORD = python3 scripts/records.py --run "make $@ of $$(date +%F) on commit $$(git rev-parse --short HEAD)"
 
-.PHONY: crossings ramps drift second-caps code-step model-records
+.PHONY: crossings ramps drift second-caps code-step model-records range-powerup
 crossings: venv extracted
 	rm -rf build/crossings && mkdir -p build/crossings
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
@@ -125,6 +125,13 @@ code-step: venv extracted
 	$(RECORD) figures build/code_step/code_step__*.log --config $(OFFCI) --out doc/code_step.rst \
 	  --title "Output at a code step" \
 	  --intro "make code-step powered the whole filter up at each corner with Vcal at 1.45 V (code 3) and a 1 MHz tone of 0.3 Vpp, and stepped Vcal to 1.55 V in 0.1 us at 20 us, so that comparator 4 switched and every code line changed (011 to 100). code_step_movement_mv is the largest deviation of the differential output from its final steady state after the step, code_step_steady_change_mv the largest difference between the steady states before and after, and code_step_settle_us the time after the step until the deviation stays within 1 % of the tone's amplitude."
+
+range-powerup: venv extracted
+	rm -rf build/range_powerup && mkdir -p build/range_powerup
+	for corner in $(LOCKED_CORNERS); do echo range_powerup range_powerup $$corner; done | $(SIM_EACH)
+	$(RECORD) figures build/range_powerup/range_powerup__*.log --config $(OFFCI) \
+	  --out doc/range_powerup.rst --title "First range change after a power-up" \
+	  --intro "make range-powerup powered the whole filter up in full range from a 2 us supply ramp, with the input at vref and Vcal at 1.625 V, and switched to half range 2 ms later. plate_before_edge_mv is the highest bottom plate of the half-range capacitors C1, C3 and C5 just before the edge, cm_excursion_mv the largest deviation of the output common mode from its settled value after the edge, and cm_recovery_us the time until it stays within 5 mV (the definitions of rows range_cm_excursion and range_cm_recovery, whose limits are 50 mV and 2 us)."
 
 # DATASHEET
 # Plots from the last sign-off run's bench outputs and the model's records; RUN names that run.

@@ -5,6 +5,7 @@ Every PNG carries a caption naming the run and this generator.
 """
 import argparse
 import csv
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -185,19 +186,80 @@ def results_table(values_path, limit_paths, out, run):
     print(f"datasheet: wrote {path}")
 
 
-def read_table(path, columns):
+# MODEL RECORDS
+def read_records(path):
+    """Figures of a records file written by scripts/records.py: {(corner, figure): value}."""
     if not path.is_file():
-        raise FileNotFoundError(f"no record table at {path}")
-    rows = []
-    with open(path, newline="") as handle:
-        for record in csv.DictReader(handle):
-            try:
-                rows.append([float(record[column]) for column in columns])
-            except (KeyError, TypeError, ValueError) as error:
-                raise ValueError(f"unreadable row in {path}: {record}") from error
-    if not rows:
-        raise ValueError(f"empty record table {path}")
-    return np.array(rows)
+        raise FileNotFoundError(f"no records at {path}")
+    text = path.read_text()
+    rows = re.findall(r"\* - (\w+)\n\s+- (\w+)\n\s+- (\w+)\n\s+- (\S+)\n", text)
+    found = {}
+    for bench, corner, figure, value in rows:
+        if bench == "Bench":
+            continue
+        try:
+            found[corner, figure] = float(value)
+        except ValueError as error:
+            raise ValueError(f"unparsed value {value!r} of {figure} at {corner} in {path}") from error
+    if not found:
+        raise ValueError(f"no figures in {path}")
+    return found
+
+
+def record_run(path):
+    match = re.search(r"^Run: (.+?)\.?$", path.read_text(), flags=re.M)
+    if not match:
+        raise ValueError(f"no Run line in {path}")
+    return match.group(1)
+
+
+def series(records, corner, pattern):
+    points = []
+    for (where, figure), value in records.items():
+        match = re.fullmatch(pattern, figure)
+        if where == corner and match:
+            points.append((float(match.group(1).replace("p", ".")), value))
+    if not points:
+        raise ValueError(f"no {pattern} figures at {corner}")
+    return np.array(sorted(points))
+
+
+# CUTOFF AND GM AGAINST VCAL
+def plot_tuning(records, out, run):
+    figure, (top, bottom) = pyplot().subplots(2, 1, figsize=(6.4, 5.6), sharex=True)
+    for corner in CORNERS:
+        curve = series(records, corner, r"fc_vcal_(\d+p\d+)_mhz")
+        top.plot(curve[:, 0], curve[:, 1], color=COLOURS[corner], linewidth=1, label=corner)
+        codes = series(records, corner, r"gm_code(\d+)_us")
+        # middle of each code's Vcal segment: thresholds at 0.75 + 0.25 k V
+        bottom.plot(0.625 + 0.25 * codes[:, 0], codes[:, 1], "o-", color=COLOURS[corner],
+                    markersize=3, linewidth=1, label=corner)
+    top.axhspan(5.88 * 0.96, 5.88 * 1.04, color="0.9")
+    top.set_ylabel("Full-range cutoff (MHz)")
+    top.set_title("Calibration curve of the model, parameters from the extracted cell")
+    top.grid(True, linewidth=0.3)
+    top.legend(fontsize=7)
+    bottom.set_xlabel("Vcal (V)")
+    bottom.set_ylabel("Gm of each code (uA/V)")
+    bottom.grid(True, linewidth=0.3)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    save(figure, out / "datasheet_tuning.png", run)
+
+
+# THD AGAINST LEVEL
+def plot_thd(records, out, run):
+    figure, axes = pyplot().subplots(figsize=SIZE)
+    for corner in CORNERS:
+        curve = series(records, corner, r"thd_(\d+p\d+)vpp_pct")
+        axes.plot(curve[:, 0], curve[:, 1], "o-", color=COLOURS[corner], markersize=3,
+                  linewidth=1, label=corner)
+    axes.set_xlabel("Input level (Vpp, 1 MHz)")
+    axes.set_ylabel("Output THD (%)")
+    axes.set_title("THD of the model, full range, parameters from the extracted cell")
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    save(figure, out / "datasheet_thd.png", run)
 
 
 def main(argv=None):
@@ -205,6 +267,7 @@ def main(argv=None):
     parser.add_argument("--run", required=True, help="the run that made the sign-off outputs")
     parser.add_argument("--signoff", type=Path, default=Path("build/signoff/amaf"))
     parser.add_argument("--out", type=Path, default=Path("doc"))
+    parser.add_argument("--records", type=Path, default=Path("doc/model_records.rst"))
     args = parser.parse_args(argv)
     try:
         results_table(args.signoff / "spec" / "values.csv",
@@ -212,6 +275,10 @@ def main(argv=None):
         curves = responses(args.signoff)
         plot_response(curves, args.out, args.run)
         plot_passband(curves, args.out, args.run)
+        records = read_records(args.records)
+        records_run = record_run(args.records)
+        plot_tuning(records, args.out, records_run)
+        plot_thd(records, args.out, records_run)
     except (OSError, ValueError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

@@ -50,3 +50,45 @@ def test_garbled_value_fails():
 def test_missing_values_file_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         datasheet.results_table(tmp_path / "values.csv", [], tmp_path, "no run")
+
+
+RECORD = """Results
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Figure
+     - Value
+   * - model_records
+     - tt
+     - thd_0p5vpp_pct
+     - 0.0163
+   * - model_records
+     - tt
+     - thd_1p0vpp_pct
+     - 0.0650
+"""
+
+
+def test_records_read_back_in_level_order(tmp_path):
+    path = tmp_path / "records.rst"
+    path.write_text(RECORD)
+    curve = datasheet.series(datasheet.read_records(path), "tt", r"thd_(\d+p\d+)vpp_pct")
+    assert curve.tolist() == [[0.5, 0.0163], [1.0, 0.065]]
+
+
+def test_garbled_record_value_fails(tmp_path):
+    path = tmp_path / "records.rst"
+    path.write_text(RECORD.replace("0.0650", "nan?"))
+    with pytest.raises(ValueError):
+        datasheet.read_records(path)
+
+
+def test_missing_corner_fails(tmp_path):
+    path = tmp_path / "records.rst"
+    path.write_text(RECORD)
+    with pytest.raises(ValueError):
+        datasheet.series(datasheet.read_records(path), "ss_hot", r"thd_(\d+p\d+)vpp_pct")
