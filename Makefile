@@ -131,7 +131,7 @@ range-powerup: venv extracted
 	for corner in $(LOCKED_CORNERS); do echo range_powerup range_powerup $$corner; done | $(SIM_EACH)
 	$(RECORD) figures build/range_powerup/range_powerup__*.log --config $(OFFCI) \
 	  --out doc/range_powerup.rst --title "First range change after a power-up" \
-	  --intro "make range-powerup powered the whole filter up in full range from a 2 us supply ramp, with the input at vref and Vcal at 1.625 V, and switched to half range 2 ms later. plate_before_edge_mv is the highest bottom plate of the half-range capacitors C1, C3 and C5 just before the edge, cm_excursion_mv the largest deviation of the output common mode from its settled value after the edge, and cm_recovery_us the time until it stays within 5 mV (the definitions of rows range_cm_excursion and range_cm_recovery, whose limits are 50 mV and 2 us)."
+	  --intro "make range-powerup powered the whole filter up in full range from a 2 us supply ramp, with the input at vref and Vcal at 1.625 V, and switched to half range 5 ms later. plate_before_edge_mv is the highest bottom plate of the half-range capacitors C1, C3 and C5 just before the edge, cm_excursion_mv the largest deviation of the output common mode from its settled value after the edge, and cm_recovery_us the time until it stays within 5 mV (the definitions of rows range_cm_excursion and range_cm_recovery, whose limits are 50 mV and 2 us)."
 
 # DATASHEET
 # Plots from the last sign-off run's bench outputs and the model's records; RUN names that run.

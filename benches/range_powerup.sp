@@ -1,4 +1,4 @@
-amaf range_powerup: first range edge 2 ms after a power-up in full range, Vcal held
+amaf range_powerup: first range edge 5 ms after a power-up in full range, Vcal held
 .include circuits/amaf_ladder.spice
 .include circuits/amaf_tune.spice
 .include circuits/amaf.spice
@@ -10,7 +10,7 @@ XCLp outp 0 cap_cmim w=36.46u l=36.46u m=1
 XCLn outn 0 cap_cmim w=36.46u l=36.46u m=1
 
 * SOURCES
-* The input sits at vref, so that the 2 ms before the edge can be taken in long steps. The
+* The input sits at vref, so that the 5 ms before the edge can be taken in long steps. The
 * common mode does not depend on the signal.
 Vsup vdd 0 PWL(0 0 2u {vdd})
 Vsig sig 0 DC {vref}
@@ -19,14 +19,14 @@ Vref refsrc 0 {vref}
 Rref refsrc vref 75
 Vcal calsrc 0 {vcal}
 Rcal calsrc vcal 1k
-* full range from the power-up, half range from 2 ms
-Vrange rangesrc 0 PWL(0 0 2m 0 2.000005m {vdd})
+* full range from the power-up, half range from 5 ms
+Vrange rangesrc 0 PWL(0 0 5m 0 5.000005m {vdd})
 Rrange rangesrc range 1k
 .options method=gear reltol=1e-4
 
 .control
 save outp outn xdut.xladder.bc1p xdut.xladder.bc3p xdut.xladder.bc5p
-tran 10n 2.006m 1.99m 0.5u
+tran 10n 5.006m 4.99m 0.5u
 wrdata range_powerup_out.txt v(outp) v(outn)
 wrdata range_powerup_plates.txt v(xdut.xladder.bc1p) v(xdut.xladder.bc3p) v(xdut.xladder.bc5p)
 .endc

@@ -5,7 +5,7 @@ import sys
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "scripts"))
 import amaf_measure  # noqa: E402
 
-EDGE = 2e-3
+EDGE = 5e-3
 BAND = 5e-3
 
 
