@@ -5,7 +5,7 @@ The plan's review, made before design, worked concrete cases through it and ran 
 simulation (R1 to R9). A second reading of the plan and the specification added cases S1 to S3,
 and the first transistor runs and the trim's own tests added D1 and D2. A review that ran the
 first cut's netlists at every corner, at crossings and under mismatch added F1 to F12, and the
-drawn transconductor added L1. The encoder's views added V1 and V2. Every case is kept below with what covers it now. Benches and
+drawn transconductor added L1. The encoder's views added V1 and V2, and the Verilog-A model M1 and M2. Every case is kept below with what covers it now. Benches and
 rows are those of ``signoff/amaf.toml``, tests are under ``tests/``.
 
 .. list-table::
@@ -241,3 +241,19 @@ rows are those of ``signoff/amaf.toml``, tests are under ``tests/``.
        tt, failing any output farther than 10 % of the supply from a rail, and runs it against
        the RTL in Icarus. The N/A of signoff's logic check is a 'tool:' row on the pending list.
      - Rows logic_bench and logic_reset (rtl bench); planted fault rtl_wrong_index.
+   * - M1
+     - A model built from the drawn capacitors alone is about 5 % fast, because each capacitor
+       is drawn at its element value less the cells', switches' and wiring's share of the node.
+     - high
+     - The model bench drives each ladder node pair of the whole transistor filter in turn, in
+       both ranges, and takes every node's total from the inverse of that impedance matrix
+       (``benches/lib/model.tcl``). The floating C2 and C4 come back at their drawn values.
+     - Row model_fc (model bench) at every corner.
+   * - M2
+     - OpenVAF compiles cross, timer, transition, idtmod and absdelay and gets them wrong, and a
+       fitted Gm(s) pole in the right half-plane stops the model.
+     - medium
+     - ``model/amaf.va`` blends the range input smoothly and holds the tuning map as a static
+       function; the pole-zero fit keeps the pole in the left half-plane and stops at 30 MHz
+       (``scripts/model_fit.py``).
+     - ``tests/test_model_fit.py``; row model_fc; planted fault gm_cc_size on row model_gm_phase.

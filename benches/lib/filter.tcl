@@ -63,6 +63,44 @@ proc amaf::filter::move {tag from via vcal nodes override range} {
     whole_nodes [read_last_point [file join [amaf::bench::workdir] ${tag}_move_state.txt]]
 }
 
+# The range pin switches 0.2 us into a transient from the last point, and the part holds 3 us in
+# the new range (range_cm_recovery is under 2 us), as a range change on silicon would. The new
+# range's point then needs no power-up of its own.
+proc amaf::filter::switch_range {tag vcal to_range} {
+    variable points
+    variable current
+    if {$current eq {}} {
+        error "no operating point to switch the range from"
+    }
+    lassign $current vdd override range
+    if {$range == $to_range} {
+        error "the part is already in range $range"
+    }
+    set point [dict get $points $current]
+    if {abs([dict get $point vcal] - $vcal) > 1e-9} {
+        error "the last point is at Vcal [dict get $point vcal] V, not $vcal V"
+    }
+    set body [amaf::bench::top $vcal $range [write_nodesets ${tag}_from [dict get $point nodes]]]
+    set edge [expr {$to_range ? "0.2u 0 0.205u {vdd}" : "0.2u {vdd} 0.205u 0"}]
+    set body [string map [list "Vrange rangesrc 0 {range*vdd}" "Vrange rangesrc 0 PWL(0 {range*vdd} $edge)"] $body]
+    append body [string map [list @TAG@ $tag] {
+.options abstol=1e-13
+.control
+  tran @STEP@ 3.2u 3.1u @STEP@
+  set wr_singlescale
+  set wr_vecnames
+  wrdata @TAG@_switch_state.txt all
+.endc
+}]
+    transient ${tag}_switch $body $override
+    set nodes [whole_nodes [read_last_point [file join [amaf::bench::workdir] ${tag}_switch_state.txt]]]
+    set key [list $vdd $override $to_range]
+    set code [code_of $nodes $vdd]
+    dict set points $key [dict create vcal $vcal code $code nodes $nodes]
+    set current $key
+    return $code
+}
+
 # Whole-filter transients stop with "timestep too small" in the bias at some comparator, logic
 # and supply edges, at steps that depend on the ramp (a power-up at 20 ns in the nominal part
 # at tt), so a run that stops is run once more at 7 ns.

@@ -173,11 +173,12 @@ proc amaf::model::response {tag parameters vcal range} {
 proc amaf::model::extract {vcal} {
     lassign [amaf::filter::response full $vcal 0] full code
     set vfine [amaf::filter::vfine]
+    set caps(full) [node_runs nodes_full $vcal 0]
+    amaf::filter::switch_range half $vcal 1
     lassign [amaf::filter::response half $vcal 1] half half_code
     if {$half_code != $code} {
         error "half range holds code $half_code, full range code $code"
     }
-    set caps(full) [node_runs nodes_full $vcal 0]
     set caps(half) [node_runs nodes_half $vcal 1]
     set cell [cell $code $vfine]
 
