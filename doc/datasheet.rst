@@ -65,12 +65,14 @@ Operating conditions
    * - Trim
      - once, at 3.3 V and 27 C, then Vcal held over supply and temperature
    * - Range changes
-     - any time once the part has run in full range for 2 ms after power-up
+     - any time from 5 ms after power-up
 
 After a power-up in full range the bottom plates of the half-range capacitors reach vss through
-their keepers within about 1 ms. A range change before that dips the output common mode to
-about 0.83 V for 0.4 us (tt), so the application waits 2 ms before the first change. This
-case is not covered by a sign-off row and stays on the pending list.
+their keepers, which takes about 1 ms at tt and about 2.5 ms at ss_cold. A range change earlier
+than that moves the output common mode further than in normal operation (to about 0.83 V for
+0.4 us at tt within the first millisecond). With the first range change 5 ms after power-up the
+common mode moves by 6.5 to 8.1 mV and is back within 5 mV in under 0.011 us at the four corners
+(``doc/range_powerup.rst``, from ``make range-powerup``).
 
 Results
 -------
