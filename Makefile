@@ -82,7 +82,7 @@ SIM_EACH = xargs -P $(JOBS) -n 3 sh -c 'echo "$$1 at $$2"; \
 RECORD = python3 scripts/records.py --run "make $@ of $$(date +%F) on commit $$(git rev-parse --short HEAD)"
 
 .PHONY: crossings ramps drift second-caps code-step model-records range-powerup
-crossings: venv extracted
+crossings: venv extracted model
 	rm -rf build/crossings && mkdir -p build/crossings
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	  echo crossings $$bench $$corner; done; done | $(SIM_EACH)
@@ -90,7 +90,7 @@ crossings: venv extracted
 	  --title "Corner crossings" \
 	  --intro "Each block's shortest bench was run by make crossings with signoff sim at six corners outside the locked four, on the netlists that sign-off simulates."
 
-ramps: venv extracted
+ramps: venv extracted model
 	rm -rf build/ramps && mkdir -p build/ramps
 	for corner in $(LOCKED_CORNERS); do for bench in ramps ramp_slow; do \
 	  echo ramps $$bench $$corner; done; done | $(SIM_EACH)
@@ -98,14 +98,14 @@ ramps: venv extracted
 	  --title "Start-up on supply ramps" \
 	  --intro "The whole filter was powered up by make ramps from supply ramps of 1 us, 1 ms and 10 ms with the input at vref and Vcal held at 1.625 V, the middle of code 4. Each ramp reports the code reached, vbg, the output common mode and the time after the end of the ramp for the common mode to settle within 20 mV (negative where it settled before the supply reached its final value)."
 
-drift: venv extracted
+drift: venv extracted model
 	rm -rf build/drift && mkdir -p build/drift
 	for corner in $(PROCESS_CORNERS); do echo drift drift $$corner; done | $(SIM_EACH)
 	$(RECORD) figures build/drift/drift__*.log --config $(OFFCI) --out doc/temperature_drift.rst \
 	  --title "Cutoff over temperature" \
 	  --intro "Each part was trimmed by make drift at 3.3 V and 27 C, and its cutoff was then measured in both ranges at 0, 27 and 70 C with Vcal held, at the corner's process, supply and passives (the corner's own temperature in the table below is not used). drift_full_pct and drift_half_pct are the signed changes of largest magnitude from 27 C."
 
-second-caps: venv extracted
+second-caps: venv extracted model
 	rm -rf build/second_caps && mkdir -p build/second_caps
 	for corner in $(LOCKED_CORNERS); do echo second_caps second_caps $$corner; done | $(SIM_EACH)
 	$(RECORD) figures build/second_caps/second_caps__*.log --config $(OFFCI) \
@@ -119,14 +119,14 @@ model-records: venv extracted model
 	  --out doc/model_records.rst --title "Model records" \
 	  --intro "make model-records took the Verilog-A model's parameters at each corner from the transistor filter and the extracted amaf_gm with Vcal held at 1.625 V, as the model bench does, and ran the model alone. thd_*vpp_pct is the output THD for a 1 MHz tone of the given input level in full range. delay_*_ns is the group delay at 100 kHz and delay_spread_*_ns its largest spread up to 5 MHz (full range) or 2.5 MHz (half range). fc_vcal_*_mhz is the full-range cutoff against Vcal from 0.5 to 2.5 V, through the model's tuning map: the comparator thresholds of the tuning interface, the extracted cell's Gm at each of the eight codes at the filter's fine level, and a residue span of 1.6 code steps."
 
-code-step: venv extracted
+code-step: venv extracted model
 	rm -rf build/code_step && mkdir -p build/code_step
 	for corner in $(LOCKED_CORNERS); do echo code_step code_step $$corner; done | $(SIM_EACH)
 	$(RECORD) figures build/code_step/code_step__*.log --config $(OFFCI) --out doc/code_step.rst \
 	  --title "Output at a code step" \
 	  --intro "make code-step powered the whole filter up at each corner with Vcal at 1.45 V (code 3) and a 1 MHz tone of 0.3 Vpp, and stepped Vcal to 1.55 V in 0.1 us at 20 us, so that comparator 4 switched and every code line changed (011 to 100). code_step_movement_mv is the largest deviation of the differential output from its final steady state after the step, code_step_steady_change_mv the largest difference between the steady states before and after, and code_step_settle_us the time after the step until the deviation stays within 1 % of the tone's amplitude."
 
-range-powerup: venv extracted
+range-powerup: venv extracted model
 	rm -rf build/range_powerup && mkdir -p build/range_powerup
 	for corner in $(LOCKED_CORNERS); do echo range_powerup range_powerup $$corner; done | $(SIM_EACH)
 	$(RECORD) figures build/range_powerup/range_powerup__*.log --config $(OFFCI) \
@@ -145,7 +145,7 @@ datasheet: $(VENV)/plots-ready
 	$(PYTHON) scripts/datasheet.py --run "$(RUN)" --signoff build/signoff/amaf --out doc
 
 # Whole filter at the typical corner, trimmed, with its response figures
-filter-tt: venv extracted
+filter-tt: venv extracted model
 	signoff sim signoff/amaf.toml filter --corner tt --samples 0
 
 clean:

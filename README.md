@@ -17,6 +17,17 @@ triode devices.
                     amaf_bias (constant-gm core, bandgap core, start-up) --> vbg, vcm, bias currents
 ```
 
+## Views
+
+| View | Where | Use |
+|---|---|---|
+| Schematics | `circuits/` | every block as a hand-written SPICE subcircuit |
+| Layout | `layout/amaf_gm.tcl` | amaf_gm drawn in Magic; every bench simulates its extraction |
+| Verilog-A model | `model/amaf.va` | the ladder's state equations with parameters from the extracted cell, compiled by OpenVAF; compared with the transistors by the model bench and used for the long records |
+| RTL | `rtl/amaf_enc.sv` | the encoder's function, held to the transistor encoder by the rtl bench in Icarus |
+| Flow | `flow/` | the encoder's RTL through the kit's stock OpenROAD flow, routed and timed at the slow and fast corners |
+| Datasheet | `doc/datasheet.rst` | the engineering note with the results table and plots, made by `make datasheet` |
+
 ## Results
 
 Every figure below comes from the run of `.ci/run` on a clean clone of commit a4483d7 on
@@ -92,10 +103,12 @@ rows, whose parts are not built yet, and the stretch rows ripple_tight, dg and d
 
 ## Getting started
 
-The project needs the sign-off command `signoff`, ngspice, OpenVAF, tclsh, Magic and the IHP
-SG13G2 kit under `$PDK_ROOT`, and a Python with KLayout's module in `$PYTHON_EXE` for the layout scripts.
-The Makefile builds its own venv in `build/venv` with numpy, scipy and pytest for the measurement
-helpers, and draws and extracts amaf_gm before any target that simulates it.
+The project needs the sign-off command `signoff`, ngspice, OpenVAF, Icarus Verilog, Yosys, the
+OpenROAD flow under `$FLOW_HOME`, tclsh, Magic and the IHP SG13G2 kit under `$PDK_ROOT`, and a
+Python with KLayout's module in `$PYTHON_EXE` for the layout scripts. The Makefile builds its
+own venv in `build/venv` with numpy, scipy and pytest for the measurement helpers (and
+matplotlib for `make datasheet`), compiles the model and draws and extracts amaf_gm before any
+target that simulates them.
 
 ```
 make filter-tt      # trims the whole filter at the typical corner and prints its response figures
@@ -112,9 +125,10 @@ Records that take too long for CI are make targets that run `signoff sim` on
 `signoff/offci/amaf_offci.toml` and write their results into `doc/`: `make crossings` (each
 block's shortest bench at six corners outside the locked four), `make ramps` (whole-filter
 start-up on supply ramps of 1 us, 1 ms and 10 ms), `make drift` (trimmed cutoff over 0 to 70 C
-at each process), `make second-caps` (full range with and without the half-range capacitors) and
-`make model-records` (THD against input level, group delay and the cutoff against Vcal, on the
-Verilog-A model with its parameters taken at each corner).
+at each process), `make second-caps` (full range with and without the half-range capacitors),
+`make code-step` (the output at a code step), `make range-powerup` (the first range change after
+a power-up) and `make model-records` (THD against input level, group delay and the cutoff
+against Vcal, on the Verilog-A model with its parameters taken at each corner).
 `make layout-plot` redraws the layout picture in `doc/`.
 
 ## Layout of the repository
