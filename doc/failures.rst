@@ -236,3 +236,12 @@ the range_powerup bench on the tree of commit 3ccf2a0) the plates still sat at 2
 and the common mode moved by 37.9 mV, against 7.2 to 11.8 mV at the other corners. A faster
 keeper costs phase in every run, so the datasheet asks for 5 ms between power-up and the first
 range change, where ``make range-powerup`` gives 6.5 to 8.1 mV at the four corners.
+
+Range bench stopped after the code-line low-pass
+------------------------------------------------
+
+Once the encoder's outputs reached the switch gates through 100 kohm and 1 pF, the range bench
+at tt stopped 0.52 us into its supply ramp with "timestep too small" at xbias.vbn (clean-clone
+run of ``.ci/run`` on commit 9fdc11b), while the other three corners and every other bench ran.
+It is the same numerical stop in the bias core's start-up that the tuning and ramp benches met
+under Gear's second order. The range bench now integrates with backward Euler too, as they do.
