@@ -5,7 +5,7 @@ The plan's review, made before design, worked concrete cases through it and ran 
 simulation (R1 to R9). A second reading of the plan and the specification added cases S1 to S3,
 and the first transistor runs and the trim's own tests added D1 and D2. A review that ran the
 first cut's netlists at every corner, at crossings and under mismatch added F1 to F12, and the
-drawn transconductor added L1. The encoder's views added V1 and V2, and the Verilog-A model M1 and M2. Every case is kept below with what covers it now. Benches and
+drawn transconductor added L1, and a range change soon after power-up L2. The encoder's views added V1 and V2, and the Verilog-A model M1 and M2. Every case is kept below with what covers it now. Benches and
 rows are those of ``signoff/amaf.toml``, tests are under ``tests/``.
 
 .. list-table::
@@ -219,6 +219,15 @@ rows are those of ``signoff/amaf.toml``, tests are under ``tests/``.
        and short (``layout/amaf_gm.tcl``).
      - Row phase_gm of ``signoff/amaf_gm.toml`` on the extracted cell, 0.66 to 0.85 degree at the
        four corners.
+   * - L2
+     - After a power-up in full range the bottom plates of the half-range capacitors float up
+       with the ladder nodes, and a range change within about 1 ms dipped the output common mode
+       to 0.83 V for 0.39 us at tt (2 ms after power-up: 37.9 mV at ss_cold).
+     - low
+     - The keepers stay at 18 nA, since a faster keeper costs phase in every run; the datasheet
+       asks for 5 ms between power-up and the first range change.
+     - ``make range-powerup`` (record ``doc/range_powerup.rst``): 6.5 to 8.1 mV and under
+       0.011 us at the four corners with the edge 5 ms after power-up.
    * - V1
      - The static CMOS encoder passes through other codes, 000 among them, for 1 to 3 ns at each
        thermometer step (power-up and every trim step), so for that moment every transconductor
