@@ -5,7 +5,7 @@ The plan's review, made before design, worked concrete cases through it and ran 
 simulation (R1 to R9). A second reading of the plan and the specification added cases S1 to S3,
 and the first transistor runs and the trim's own tests added D1 and D2. A review that ran the
 first cut's netlists at every corner, at crossings and under mismatch added F1 to F12, and the
-drawn transconductor added L1, and a range change soon after power-up L2. The encoder's views added V1 and V2, and the Verilog-A model M1 and M2. Every case is kept below with what covers it now. Benches and
+drawn transconductor added L1, and a range change soon after power-up P1. The encoder's views added V1 and V2, and the Verilog-A model M1 and M2. Every case is kept below with what covers it now. Benches and
 rows are those of ``signoff/amaf.toml``, tests are under ``tests/``.
 
 .. list-table::
@@ -219,7 +219,7 @@ rows are those of ``signoff/amaf.toml``, tests are under ``tests/``.
        and short (``layout/amaf_gm.tcl``).
      - Row phase_gm of ``signoff/amaf_gm.toml`` on the extracted cell, 0.66 to 0.85 degree at the
        four corners.
-   * - L2
+   * - P1
      - After a power-up in full range the bottom plates of the half-range capacitors float up
        with the ladder nodes, and a range change within about 1 ms dipped the output common mode
        to 0.83 V for 0.39 us at tt (2 ms after power-up: 37.9 mV at ss_cold).
