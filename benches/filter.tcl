@@ -14,8 +14,9 @@ set vcal [dict get $trim vcal]
 
 # RESPONSE AT THE CORNER
 lassign [amaf::filter::response full $vcal 0] full code
-lassign [amaf::filter::response half $vcal 1] half half_code
 set noise [amaf::filter::noise noise $vcal]
+amaf::filter::switch_range half $vcal 1
+lassign [amaf::filter::response half $vcal 1] half half_code
 
 # the untrimmed part at the typical trim point, as after a power-up
 amaf::filter::power_down

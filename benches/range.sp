@@ -25,9 +25,7 @@ Rcal calsrc vcal 1k
 * half range again from 24 us; the bandgap core still moves vcm by 10 mV at 12 us at ss_hot.
 Vrange rangesrc 0 PWL(0 0 2u {vdd} 20u {vdd} 20.005u 0 24u 0 24.005u {vdd})
 Rrange rangesrc range 1k
-* Backward Euler: with the encoder's code lines low-passed, Gear's second order stopped at tt
-* with "timestep too small" at xbias.vbn 0.52 us into the supply ramp.
-.options method=gear reltol=1e-4 maxord=1
+.options method=gear reltol=1e-4
 
 .control
 save outp outn

@@ -10,12 +10,17 @@ EDGES = (("full", 20e-6), ("half", 24e-6))
 BAND = 5e-3
 
 
-def main():
+def common_mode(name, start, stop):
+    """Time and output common mode of a record of v(outp) v(outn), which must span start to stop."""
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    time, (outp, outn) = amaf_measure.read_real(os.path.join(folder, "range_out.txt"), 2)
-    if time[-1] < 27.9e-6:
-        raise ValueError(f"the record ends at {time[-1]:g} s")
-    common = (outp + outn) / 2
+    time, (outp, outn) = amaf_measure.read_real(os.path.join(folder, name), 2)
+    if time[0] > start or time[-1] < stop:
+        raise ValueError(f"the record spans {time[0]:g} to {time[-1]:g} s")
+    return time, (outp + outn) / 2
+
+
+def main():
+    time, common = common_mode("range_out.txt", 0.0, 27.9e-6)
     excursion, recovery, results = amaf_measure.edge_settling(
         time, common, [edge for _, edge in EDGES], BAND)
     for (name, _), (step, settle) in zip(EDGES, results):

@@ -4,18 +4,16 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "scripts"))
 import amaf_measure  # noqa: E402
+from range_post import common_mode  # noqa: E402
 
 EDGE = 5e-3
 BAND = 5e-3
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    time, (outp, outn) = amaf_measure.read_real(os.path.join(folder, "range_powerup_out.txt"), 2)
-    if time[0] > EDGE - 5e-6 or time[-1] < EDGE + 5.9e-6:
-        raise ValueError(f"the record spans {time[0]:g} to {time[-1]:g} s")
-    common = (outp + outn) / 2
+    time, common = common_mode("range_powerup_out.txt", EDGE - 5e-6, EDGE + 5.9e-6)
     excursion, recovery, _ = amaf_measure.edge_settling(time, common, [EDGE], BAND)
+    folder = os.environ.get("SIGNOFF_DIR", ".")
     plate_time, plates = amaf_measure.read_real(os.path.join(folder, "range_powerup_plates.txt"), 3)
     before = plate_time < EDGE
     if not before.any():

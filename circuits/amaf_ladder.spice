@@ -43,42 +43,45 @@ XCC4n n3n outn cap_cmim w=64.03u l=64.03u m=1
 * A keeper holds each bottom plate at vss in full range, where its switch is off. At 18 nA and
 * 0.13 uS it costs 0.02 degree at 5.5 MHz, but after a power-up in full range the plates take
 * about 1 ms to come down, and a range change before that moves the common mode.
+* The keepers' gates sit on their own line kb. Their gate capacitance carries almost the whole
+* node signal from the plate, and on the cells' bias diodes it modulated the sinks with the
+* signal, which with the DC level gave 4.9 % of differential gain.
 XCC1hp n1p bC1p cap_cmim w=94.89u l=94.89u m=1
 XCC1hn n1n bC1n cap_cmim w=94.89u l=94.89u m=1
 * bottom-plate switch, Ron C under 0.1 degree at 2.94 MHz
 XSC1p bC1p rng vss vss sg13_hv_nmos w=240u l=0.45u ng=24 as=39p ad=36p ps=268u pd=247u
 XSC1n bC1n rng vss vss sg13_hv_nmos w=240u l=0.45u ng=24 as=39p ad=36p ps=268u pd=247u
 * keeper, 1/2000 of a cell's bias diode
-XQC1p bC1p ibias_g1 vss vss sg13_hv_nmos w=1u l=250u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XQC1n bC1n ibias_g2 vss vss sg13_hv_nmos w=1u l=250u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XQC1p bC1p kb vss vss sg13_hv_nmos w=1u l=250u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XQC1n bC1n kb vss vss sg13_hv_nmos w=1u l=250u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XCL2hp l2p bL2p cap_cmim w=95.41u l=95.41u m=1
 XCL2hn l2n bL2n cap_cmim w=95.41u l=95.41u m=1
 * bottom-plate switch, Ron C under 0.1 degree at 2.94 MHz
 XSL2p bL2p rng vss vss sg13_hv_nmos w=240u l=0.45u ng=24 as=39p ad=36p ps=268u pd=247u
 XSL2n bL2n rng vss vss sg13_hv_nmos w=240u l=0.45u ng=24 as=39p ad=36p ps=268u pd=247u
-XQL2p bL2p ibias_g3 vss vss sg13_hv_nmos w=1u l=250u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XQL2n bL2n ibias_g4 vss vss sg13_hv_nmos w=1u l=250u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XQL2p bL2p kb vss vss sg13_hv_nmos w=1u l=250u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XQL2n bL2n kb vss vss sg13_hv_nmos w=1u l=250u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XCC3hp n3p bC3p cap_cmim w=115.13u l=115.13u m=1
 XCC3hn n3n bC3n cap_cmim w=115.13u l=115.13u m=1
 * bottom-plate switch, Ron C under 0.1 degree at 2.94 MHz
 XSC3p bC3p rng vss vss sg13_hv_nmos w=320u l=0.45u ng=32 as=51p ad=48p ps=350u pd=330u
 XSC3n bC3n rng vss vss sg13_hv_nmos w=320u l=0.45u ng=32 as=51p ad=48p ps=350u pd=330u
-XQC3p bC3p ibias_g5 vss vss sg13_hv_nmos w=1u l=250u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XQC3n bC3n ibias_g6 vss vss sg13_hv_nmos w=1u l=250u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XQC3p bC3p kb vss vss sg13_hv_nmos w=1u l=250u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XQC3n bC3n kb vss vss sg13_hv_nmos w=1u l=250u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XCL4hp l4p bL4p cap_cmim w=82.45u l=82.45u m=1
 XCL4hn l4n bL4n cap_cmim w=82.45u l=82.45u m=1
 * bottom-plate switch, Ron C under 0.1 degree at 2.94 MHz
 XSL4p bL4p rng vss vss sg13_hv_nmos w=180u l=0.45u ng=18 as=30p ad=27p ps=206u pd=185u
 XSL4n bL4n rng vss vss sg13_hv_nmos w=180u l=0.45u ng=18 as=30p ad=27p ps=206u pd=185u
-XQL4p bL4p ibias_g7 vss vss sg13_hv_nmos w=1u l=250u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XQL4n bL4n ibias_g8 vss vss sg13_hv_nmos w=1u l=250u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XQL4p bL4p kb vss vss sg13_hv_nmos w=1u l=250u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XQL4n bL4n kb vss vss sg13_hv_nmos w=1u l=250u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XCC5hp outp bC5p cap_cmim w=84.13u l=84.13u m=1
 XCC5hn outn bC5n cap_cmim w=84.13u l=84.13u m=1
 * bottom-plate switch, Ron C under 0.1 degree at 2.94 MHz
 XSC5p bC5p rng vss vss sg13_hv_nmos w=180u l=0.45u ng=18 as=30p ad=27p ps=206u pd=185u
 XSC5n bC5n rng vss vss sg13_hv_nmos w=180u l=0.45u ng=18 as=30p ad=27p ps=206u pd=185u
-XQC5p bC5p ibias_g9 vss vss sg13_hv_nmos w=1u l=250u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XQC5n bC5n ibias_g10 vss vss sg13_hv_nmos w=1u l=250u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XQC5p bC5p kb vss vss sg13_hv_nmos w=1u l=250u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XQC5n bC5n kb vss vss sg13_hv_nmos w=1u l=250u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 * floating second capacitors are switched at both ends and parked at vcm in full range
 XCC2hp fC2ap fC2bp cap_cmim w=37.45u l=37.45u m=1
 XTC2apn n1p rng fC2ap vss sg13_hv_nmos w=40u l=0.45u ng=4 as=9p ad=6p ps=61.8u pd=41.2u
@@ -108,6 +111,15 @@ XKC4an fC4an rngb vcm vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.6p ad=0.6p ps=4.6u
 XTC4bnn outn rng fC4bn vss sg13_hv_nmos w=100u l=0.45u ng=10 as=18p ad=15p ps=124u pd=103u
 XTC4bnp outn rngb fC4bn vdd sg13_hv_pmos w=200u l=0.45u ng=20 as=33p ad=30p ps=227u pd=206u
 XKC4bn fC4bn rngb vcm vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+
+* KEEPER BIAS
+* 200 kohm from the first cell's bias diode into 2 pF, so the plates' signal stays off every
+* cell's bias; the keepers draw no DC
+XRK1 ibias_g0 kb1 vss rppd w=1u l=192u b=0 m=1
+XRK2 kb1 kb2 vss rppd w=1u l=192u b=0 m=1
+XRK3 kb2 kb3 vss rppd w=1u l=192u b=0 m=1
+XRK4 kb3 kb vss rppd w=1u l=192u b=0 m=1
+XCK kb vss cap_cmim w=36.5u l=36.5u m=1
 
 * RANGE DRIVERS
 * small first stage keeps the range pin light

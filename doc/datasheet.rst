@@ -138,9 +138,50 @@ whose third-order coefficient a3 is fitted to the extracted cell at each corner 
 
 .. image:: datasheet_thd.png
 
-The group delay at 100 kHz and its spread over the passband, in both ranges, are in the same
-records. They are taken at Vcal = 1.625 V rather than at the trimmed cutoff, so the spread at
-the slow corners, whose cutoff there is near 4.5 MHz, includes the band edge.
+The group delay at 100 kHz and its spread over the passband (to 5 MHz in full range, to 2.5 MHz
+in half range) come from the same records. They are taken at Vcal = 1.625 V rather than at the
+trimmed cutoff, so at the slow corners, whose cutoff there is near 4.5 MHz, the spread includes
+the band edge. The figures below are the model's, from ``make model-records`` on commit
+1a6e144.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - THD, 0.5 Vpp (%)
+     - THD, 1 Vpp (%)
+     - Delay, full (ns)
+     - Spread, full (ns)
+     - Delay, half (ns)
+     - Spread, half (ns)
+   * - tt
+     - 0.016
+     - 0.065
+     - 91
+     - 199
+     - 178
+     - 322
+   * - ss_hot
+     - 0.014
+     - 0.055
+     - 111
+     - 365
+     - 217
+     - 710
+   * - ss_cold
+     - 0.021
+     - 0.085
+     - 108
+     - 359
+     - 213
+     - 697
+   * - ff_cold
+     - 0.015
+     - 0.062
+     - 74
+     - 47
+     - 144
+     - 88
 
 Half range
 ----------

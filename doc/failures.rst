@@ -244,4 +244,24 @@ Once the encoder's outputs reached the switch gates through 100 kohm and 1 pF, t
 at tt stopped 0.52 us into its supply ramp with "timestep too small" at xbias.vbn (clean-clone
 run of ``.ci/run`` on commit 9fdc11b), while the other three corners and every other bench ran.
 It is the same numerical stop in the bias core's start-up that the tuning and ramp benches met
-under Gear's second order. The range bench now integrates with backward Euler too, as they do.
+under Gear's second order. With backward Euler the range bench ran at all four corners, but at
+about three times the CPU time, and the next clean-clone run (commit a5dea0d) took 182
+CPU-minutes in all. After the keeper line below was added, the bench ran at all four corners
+with Gear's second order again (signoff sim at each corner), so it keeps Gear. The stop is
+numerical and comes and goes with small changes of the circuit.
+
+Bottom-plate keepers modulated the cells' bias
+----------------------------------------------
+
+dg rose from 1.55 % on the first cut to 4.91 % at tt (clean-clone run of ``.ci/run`` on commit
+a4483d7), and the gain at 4.43 MHz rose almost linearly with the video level (0.2861, 0.2912
+and 0.3002 at -0.2, 0 and +0.5 V), which a p/n-symmetric ladder driven differentially cannot
+do. Probing the level decks of the dgdp bench at tt showed 19 mV of the signal on the cells'
+bias diodes (ibias_g5 and ibias_g9, per volt of input) at 4.43 MHz. The bottom-plate keepers of
+the half-range capacitors had their gates on those diodes. A plate carries almost the whole
+node signal through its 13 pF, and the keeper's gate capacitance passed it on to the diode, so
+every sink of the cell was modulated by the signal. With the DC level on the ladder's nodes
+that modulation became differential gain. Driving the input amplifier differentially changed
+nothing, and the model with the extracted cell's cubic term gave only 0.67 %. The keepers now
+share one gate line, kb, fed from the first cell's diode through 200 kohm and held by 2 pF,
+and the same decks gave 19 mV down to 0.15 mV on the diodes and a gain spread of 1.0 %.
