@@ -22,7 +22,9 @@ Rcal calsrc vcal 1k
 * full range from the power-up, half range from 5 ms
 Vrange rangesrc 0 PWL(0 0 5m 0 5.000005m {vdd})
 Rrange rangesrc range 1k
-.options method=gear reltol=1e-4
+* Backward Euler, as in the ramp benches: with Gear's second order the run at tt stopped 5.5 us
+* into the power-up with "timestep too small" at xbias.vbn.
+.options method=gear reltol=1e-4 maxord=1
 
 .control
 save outp outn xdut.xladder.bc1p xdut.xladder.bc3p xdut.xladder.bc5p
