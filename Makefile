@@ -134,15 +134,16 @@ range-powerup: venv extracted model
 	  --intro "make range-powerup powered the whole filter up in full range from a 2 us supply ramp, with the input at vref and Vcal at 1.625 V, and switched to half range 5 ms later. plate_before_edge_mv is the highest bottom plate of the half-range capacitors C1, C3 and C5 just before the edge, cm_excursion_mv the largest deviation of the output common mode from its settled value after the edge, and cm_recovery_us the time until it stays within 5 mV (the definitions of rows range_cm_excursion and range_cm_recovery, whose limits are 50 mV and 2 us)."
 
 # DATASHEET
-# Plots from the last sign-off run's bench outputs and the model's records; RUN names that run.
+# Plots from a sign-off run's bench outputs (SIGNOFF_OUT) and the model's records; RUN names that run.
 RUN ?= the sign-off run in build/signoff/amaf
+SIGNOFF_OUT ?= build/signoff/amaf
 .PHONY: datasheet
 $(VENV)/plots-ready: $(VENV)/ready
 	$(PYTHON) -m pip install -q matplotlib
 	touch $@
 
 datasheet: $(VENV)/plots-ready
-	$(PYTHON) scripts/datasheet.py --run "$(RUN)" --signoff build/signoff/amaf --out doc
+	$(PYTHON) scripts/datasheet.py --run "$(RUN)" --signoff $(SIGNOFF_OUT) --out doc
 
 # Whole filter at the typical corner, trimmed, with its response figures
 filter-tt: venv extracted model

@@ -85,9 +85,16 @@ extraction, and the other blocks are schematics with estimated wire loads.
 
 .. include:: datasheet_results.rst
 
-The filter, main, dgdp and model rows use parts trimmed at 3.3 V and 27 C and measured at the
-corner with Vcal held (model: a fixed Vcal of 1.625 V, see below). fc_untrimmed is the cutoff at
-Vcal = 1.625 V before any trim, as a power-up leaves it, and its spread sets the tuning range.
+The filter, main and dgdp rows use parts trimmed at 3.3 V and 27 C and measured at the corner
+with Vcal held. The model rows use a fixed Vcal of 1.625 V (see Model). Untrimmed, at
+Vcal = 1.625 V, the cutoff spreads from 4.50 MHz (ss_hot) to 6.73 MHz (ff_cold). After the trim
+it lies between 5.81 and 5.94 MHz in full range and between 2.96 and 3.04 MHz in half range at
+the four corners, and between 5.878 and 5.886 MHz over the eight mismatch samples.
+
+The stretch rows are not all met. Ripple is within 0.25 dB at three corners and 0.253 dB at
+ff_cold. Differential gain is 1.04 % and differential phase 0.69 degree at tt, against 0.5 each.
+The model puts most of the differential phase down to the transconductor's cubic term
+(0.033 per V\ :sup:`2` at tt).
 
 .. image:: datasheet_response.png
 
@@ -110,7 +117,8 @@ each step against the 100 kHz gain and proceeds as follows:
   the trimmed code;
 - where the code's window ends short of the target, the neighbouring code is solved too and the
   nearer result is kept;
-- a trim takes 5 to 7 measurements and prints one line a step (Vcal, code, fine level, cutoff).
+- a trim took 3 to 7 measurements in the sign-off run, and it prints one line a step (Vcal,
+  code, fine level, cutoff).
 
 .. image:: datasheet_tuning.png
 
@@ -118,7 +126,8 @@ The calibration curve above comes from the Verilog-A model through its tuning ma
 comparator thresholds, each code's Gm from the extracted cell and a residue span of 1.6 code
 steps), with Vcal swept over the whole pin range at each corner. The shaded band is the
 specification's window of 5.88 MHz within 4 %. Every corner reaches it inside the pin range,
-the slow corners near the top of it.
+the slow corners near the top of it. The transistor trims of the sign-off run chose Vcal
+1.835 V at tt (code 5), 2.375 V at ss_hot and ss_cold (code 7) and 1.340 V at ff_cold (code 3).
 
 Each code selects a set of degeneration branches. The code lines reach the switch gates
 through a 100 kohm and 1 pF low-pass (about 140 ns). The static CMOS encoder passes through

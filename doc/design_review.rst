@@ -5,7 +5,7 @@ The plan's review, made before design, worked concrete cases through it and ran 
 simulation (R1 to R9). A second reading of the plan and the specification added cases S1 to S3,
 and the first transistor runs and the trim's own tests added D1 and D2. A review that ran the
 first cut's netlists at every corner, at crossings and under mismatch added F1 to F12, and the
-drawn transconductor added L1, and a range change soon after power-up P1. The encoder's views added V1 and V2, and the Verilog-A model M1 and M2. Every case is kept below with what covers it now. Benches and
+drawn transconductor added L1, a range change soon after power-up P1, and the keepers' gate line K1. The encoder's views added V1 and V2, and the Verilog-A model M1 and M2. Every case is kept below with what covers it now. Benches and
 rows are those of ``signoff/amaf.toml``, tests are under ``tests/``.
 
 .. list-table::
@@ -228,6 +228,15 @@ rows are those of ``signoff/amaf.toml``, tests are under ``tests/``.
        asks for 5 ms between power-up and the first range change.
      - ``make range-powerup`` (record ``doc/range_powerup.rst``): 6.5 to 8.1 mV and under
        0.011 us at the four corners with the edge 5 ms after power-up.
+   * - K1
+     - The bottom-plate keepers had their gates on the cells' bias diodes. Their gate
+       capacitance passed the plates' signal (19 mV per volt of input at 4.43 MHz) into every
+       sink, which with the video level gave dg 4.91 % and dp 1.24 degree at tt and raised the
+       ripple from 0.18 to 0.27 dB.
+     - high
+     - The keepers share a gate line kb, fed from the first cell's diode through 200 kohm and
+       held by 2 pF (``circuits/amaf_ladder.spice``).
+     - Rows dg, dp, ripple and ripple_tight (dgdp and filter benches).
    * - V1
      - The static CMOS encoder passes through other codes, 000 among them, for 1 to 3 ns at each
        thermometer step (power-up and every trim step), so for that moment every transconductor

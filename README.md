@@ -30,65 +30,71 @@ triode devices.
 
 ## Results
 
-Every figure below comes from the run of `.ci/run` on a clean clone of commit a4483d7 on
-2026-12-23, with an empty HOME. Its `signoff run signoff/amaf.toml` ended SIGNOFF OPEN, with only
-the rows of parts not built yet open, and its `signoff run signoff/amaf_gm.toml` ended SIGNOFF
-PASS. The run took 1308 s of wall time and 9035 s of CPU time on 8 cores. The table was made from
-that run's `spec/values.csv` by `scripts/results_table.py`.
+Every figure below comes from the run of `.ci/run` on a clean clone of commit f751e3e on
+2026-12-23, with an empty HOME. Its `signoff run signoff/amaf.toml` and its
+`signoff run signoff/amaf_gm.toml` both ended SIGNOFF PASS. The run took 1215 s of wall time
+and 8062 s (134 minutes) of CPU time on 8 cores. The table was made from that run's
+`spec/values.csv` by `scripts/results_table.py`.
 
-amaf_gm is drawn, so every figure of the table is simulated with its extraction (Magic's
-netlist with the fingers merged by `scripts/merge_fingers.py`), in the ladder and in the gm
-bench alike. The other blocks are simulated from their schematics, and the Verilog-A model does
-not exist yet. The filter, main and dgdp benches trim each part at 3.3 V and 27 C and then
-measure at the corner with Vcal held.
+amaf_gm is drawn, so every transistor figure of the table is simulated with its extraction
+(Magic's netlist with the fingers merged by `scripts/merge_fingers.py`), in the ladder and in
+the gm bench alike. The other blocks are simulated from their schematics. model_fc and
+model_gm_phase compare the Verilog-A model with the transistor filter at a fixed Vcal of
+1.625 V. The filter, main and dgdp benches trim each part at 3.3 V and 27 C and then measure at
+the corner with Vcal held. logic_bench and logic_reset come from the RTL in Icarus, and the
+flow rows from the routed encoder.
 
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | tt, mismatch samples |
 |---|---|---|---|---|---|---|---|
-| ripple | <= 0.5 | dB | 0.2702 | 0.1877 | 0.181 | 0.3546 |  |
-| ripple_tight | <= 0.25 (stretch) | dB | 0.2702 | 0.1877 | 0.181 | 0.3546 |  |
-| atten | >= 35 | dB | 42.92 | 42.78 | 42.77 | 43.05 |  |
-| fc_full | >= 5.6448, <= 6.1152 | MHz | 5.884 | 5.817 | 5.943 | 5.904 |  |
-| fc_half | >= 2.8224, <= 3.0576 | MHz | 3.008 | 2.957 | 3.021 | 3.039 |  |
-| fc_untrimmed | reported (stretch) | MHz | 5.467 | 4.502 | 4.594 | 6.73 |  |
-| snr | >= 50 | dB | 59.44 | 59.95 | 61.05 | 58.56 |  |
-| ripple_mismatch | <= 0.5 | dB |  |  |  |  | 0.2545 to 0.3353 |
-| atten_mismatch | >= 35 | dB |  |  |  |  | 42.62 to 43.15 |
-| fc_full_mismatch | >= 5.6448, <= 6.1152 | MHz |  |  |  |  | 5.881 to 5.889 |
-| fc_half_mismatch | >= 2.8224, <= 3.0576 | MHz |  |  |  |  | 3.005 to 3.017 |
+| ripple | <= 0.5 | dB | 0.1884 | 0.1574 | 0.1569 | 0.253 |  |
+| ripple_tight | <= 0.25 (stretch) | dB | 0.1884 | 0.1574 | 0.1569 | 0.253 |  |
+| atten | >= 35 | dB | 42.94 | 42.81 | 42.81 | 43.1 |  |
+| fc_full | >= 5.6448, <= 6.1152 | MHz | 5.884 | 5.812 | 5.939 | 5.904 |  |
+| fc_half | >= 2.8224, <= 3.0576 | MHz | 3.01 | 2.957 | 3.021 | 3.04 |  |
+| fc_untrimmed | reported (stretch) | MHz | 5.465 | 4.503 | 4.594 | 6.725 |  |
+| snr | >= 50 | dB | 59.42 | 59.93 | 61.03 | 58.53 |  |
+| ripple_mismatch | <= 0.5 | dB |  |  |  |  | 0.182 to 0.2354 |
+| atten_mismatch | >= 35 | dB |  |  |  |  | 42.64 to 43.19 |
+| fc_full_mismatch | >= 5.6448, <= 6.1152 | MHz |  |  |  |  | 5.878 to 5.886 |
+| fc_half_mismatch | >= 2.8224, <= 3.0576 | MHz |  |  |  |  | 3.006 to 3.013 |
 | thd_gm | <= 0.3 | % | 0.1448 | 0.1243 | 0.1889 | 0.1477 |  |
 | thd_gm_mismatch | <= 0.3 | % |  |  |  |  | 0.1334 to 0.1724 |
 | phase_gm | <= 1.0 | deg | 0.782 | 0.8821 | 0.8801 | 0.6862 |  |
 | power | <= 40 | mW | 31.02 |  |  |  |  |
-| dg | <= 0.5 (stretch) | % | 4.914 |  |  |  |  |
-| dp | <= 0.5 (stretch) | deg | 1.239 |  |  |  |  |
-| function_tt | >= 35 | dB | 44.94 |  |  |  |  |
-| function | >= 35 | dB | 44.94 | 38.83 | 36.52 | 41.61 |  |
+| dg | <= 0.5 (stretch) | % | 1.042 |  |  |  |  |
+| dp | <= 0.5 (stretch) | deg | 0.6948 |  |  |  |  |
+| function_tt | >= 35 | dB | 44.74 |  |  |  |  |
+| function | >= 35 | dB | 44.74 | 39.09 | 36.53 | 41.55 |  |
 | pm_inamp | >= 60 | deg | 82.78 | 88.09 | 85.13 | 77.35 |  |
 | pm_inamp_cm | >= 45 | deg | 56.23 | 58.46 | 58.42 | 53.65 |  |
 | pm_ladder_cm | >= 45 | deg | 78.89 | 80.19 | 80.2 | 77.34 |  |
 | pm_residue | >= 45 | deg | 84.61 | 85.78 | 84.55 | 83.44 |  |
 | startup | <= 20 | us | 4.31 | 6.674 | 5.802 | 2.33 |  |
-| model_fc | <= 2 | % | no value |  |  |  |  |
-| logic_bench | <= 0 |  | no value |  |  |  |  |
-| logic_reset | <= 0 |  | no value |  |  |  |  |
-| flow_route | <= 0 |  | no value |  |  |  |  |
-| flow_slack_slow | >= 0 | ns | no value |  |  |  |  |
-| flow_slack_fast | >= 0 | ns | no value |  |  |  |  |
-| edge | <= 0.5 | dB | 0.0376 | 0.0469 | 0.3756 | 0.1239 |  |
+| model_fc | <= 2 | % | 0.1229 | 0.1606 | 0.1535 | 0.1769 |  |
+| logic_bench | <= 0 |  | 0 |  |  |  |  |
+| logic_reset | <= 0 |  | 0 |  |  |  |  |
+| flow_route | <= 0 |  | 0 |  |  |  |  |
+| flow_slack_slow | >= 0 | ns | 0.2726 |  |  |  |  |
+| flow_slack_fast | >= 0 | ns | 0.1111 |  |  |  |  |
+| edge | <= 0.5 | dB | 0.0388 | 0.0328 | 0.444 | 0.1243 |  |
 | tuning_codes | <= 0 |  | 0 | 0 | 0 | 0 |  |
 | pm_vbg | >= 45 | deg | 66.73 | 68.64 | 66.86 | 65.04 |  |
 | pm_ctat | >= 45 | deg | 81.62 | 83.65 | 80.56 | 80.37 |  |
 | pm_vcm | >= 45 | deg | 116 | 116.8 | 116.5 | 115.2 |  |
 | gm_rout | >= 400 |  | 1065 | 912.1 | 1156 | 1067 |  |
-| range_cm_excursion | <= 50 | mV | 16.57 | 12.75 | 13.22 | 20.75 |  |
-| range_cm_recovery | <= 2 | us | 0.4535 | 0.2893 | 0.2995 | 0.6693 |  |
+| range_cm_excursion | <= 50 | mV | 17.58 | 13.43 | 13.87 | 22.37 |  |
+| range_cm_recovery | <= 2 | us | 0.5051 | 0.3004 | 0.3189 | 0.6514 |  |
+| model_gm_phase | >= -0.15, <= 0.15 | deg | -0.01483 | 0.01753 | -0.0007375 | -0.03185 |  |
 
 The drawn transconductor's own configuration gives phase_gm on Magic's extraction alone of 0.755,
-0.853, 0.853 and 0.661 degree at tt, ss_hot, ss_cold and ff_cold (limit 1.0 degree), with zero
-DRC errors, an LVS match and its planted layout fault caught.
+0.853, 0.853 and 0.661 degree at tt, ss_hot, ss_cold and ff_cold (limit 1.0 degree), with zero DRC errors, an LVS match and its planted
+layout fault caught. All five planted faults of signoff/amaf.toml and signoff/amaf_gm.toml were
+caught.
 
-Not met or not measured, each with its reason on `signoff/pending`: the model, logic and flow
-rows, whose parts are not built yet, and the stretch rows ripple_tight, dg and dp.
+Not met, each with its reason on `signoff/pending`: the stretch rows ripple_tight (0.253 dB at
+ff_cold), dg (1.04 %) and dp (0.69 degree). Whole-filter start-up on a 10 ms supply ramp has no
+result yet, and signoff's own logic check does not apply to this configuration (a 'tool:' row).
+The datasheet is `doc/datasheet.rst`.
 
 ## Pins
 
