@@ -71,7 +71,7 @@ After a power-up in full range the bottom plates of the half-range capacitors re
 their keepers, which takes about 1 ms at tt and about 2.5 ms at ss_cold. A range change earlier
 than that moves the output common mode further than in normal operation (to about 0.83 V for
 0.4 us at tt within the first millisecond). With the first range change 5 ms after power-up the
-common mode moves by 6.5 to 8.1 mV and is back within 5 mV in under 0.011 us at the four corners
+common mode moves by 6.3 to 8.2 mV and is back within 5 mV in under 0.011 us at the four corners
 (``doc/range_powerup.rst``, from ``make range-powerup``).
 
 Results

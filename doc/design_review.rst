@@ -226,7 +226,7 @@ rows are those of ``signoff/amaf.toml``, tests are under ``tests/``.
      - low
      - The keepers stay at 18 nA, since a faster keeper costs phase in every run; the datasheet
        asks for 5 ms between power-up and the first range change.
-     - ``make range-powerup`` (record ``doc/range_powerup.rst``): 6.5 to 8.1 mV and under
+     - ``make range-powerup`` (record ``doc/range_powerup.rst``): 6.3 to 8.2 mV and under
        0.011 us at the four corners with the edge 5 ms after power-up.
    * - K1
      - The bottom-plate keepers had their gates on the cells' bias diodes. Their gate

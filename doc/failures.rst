@@ -235,7 +235,10 @@ common mode to 0.83 V for 0.39 us at tt. With the edge 2 ms after power-up (sign
 the range_powerup bench on the tree of commit 3ccf2a0) the plates still sat at 257 mV at ss_cold
 and the common mode moved by 37.9 mV, against 7.2 to 11.8 mV at the other corners. A faster
 keeper costs phase in every run, so the datasheet asks for 5 ms between power-up and the first
-range change, where ``make range-powerup`` gives 6.5 to 8.1 mV at the four corners.
+range change, where ``make range-powerup`` gives 6.3 to 8.2 mV at the four corners.
+After the keeper line kb was added, the run of that record at tt stopped 5.5 us into the
+power-up with "timestep too small" at xbias.vbn under Gear's second order, so the record
+integrates with backward Euler, as the ramp benches do.
 
 Range bench stopped after the code-line low-pass
 ------------------------------------------------
