@@ -48,7 +48,8 @@ build/model/amaf.osdi: model/amaf.va
 # LAYOUT
 # Always redrawn: the script is quick, and a fault build must never find a stale GDS.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-PYTHON_EXE ?= python3
+# the EDA Python carries KLayout's module on this kind of machine; plain python3 elsewhere
+PYTHON_EXE ?= $(firstword $(wildcard /opt/eda/bin/python3) python3)
 
 .PHONY: layout layout-plot
 layout:

@@ -70,7 +70,8 @@ Operating conditions
 After a power-up in full range the bottom plates of the half-range capacitors reach vss through
 their keepers, which takes about 1 ms at tt and about 2.5 ms at ss_cold. A range change earlier
 than that moves the output common mode further than in normal operation (to about 0.83 V for
-0.4 us at tt within the first millisecond). With the first range change 5 ms after power-up the
+0.4 us at tt within the first millisecond, in a run of the range deck with the range pin low
+from power-up, outside signoff, before the keepers got their own gate line). With the first range change 5 ms after power-up the
 common mode moves by 6.3 to 8.2 mV and is back within 5 mV in under 0.011 us at the four corners
 (``doc/range_powerup.rst``, from ``make range-powerup``).
 
@@ -93,8 +94,9 @@ the four corners, and between 5.878 and 5.886 MHz over the eight mismatch sample
 
 The stretch rows are not all met. Ripple is within 0.25 dB at three corners and 0.253 dB at
 ff_cold. Differential gain is 1.04 % and differential phase 0.69 degree at tt, against 0.5 each.
-The model puts most of the differential phase down to the transconductor's cubic term
-(0.033 per V\ :sup:`2` at tt).
+With the transconductor's cubic term (0.033 per V\ :sup:`2` at tt) the model gives 0.67 % and
+0.61 degree at Vcal = 1.625 V. That run is not at the trimmed Vcal, so how much of the
+transistor figures the cubic term explains is not settled.
 
 .. image:: datasheet_response.png
 
@@ -151,7 +153,7 @@ The group delay at 100 kHz and its spread over the passband (to 5 MHz in full ra
 in half range) come from the same records. They are taken at Vcal = 1.625 V rather than at the
 trimmed cutoff, so at the slow corners, whose cutoff there is near 4.5 MHz, the spread includes
 the band edge. The figures below are the model's, from ``make model-records`` on commit
-1a6e144.
+f751e3e.
 
 .. list-table::
    :header-rows: 1
@@ -167,28 +169,28 @@ the band edge. The figures below are the model's, from ``make model-records`` on
      - 0.016
      - 0.065
      - 91
-     - 199
+     - 205
      - 178
      - 322
    * - ss_hot
      - 0.014
      - 0.055
      - 111
-     - 365
+     - 366
      - 217
      - 710
    * - ss_cold
      - 0.021
      - 0.085
-     - 108
-     - 359
+     - 109
+     - 360
      - 213
      - 697
    * - ff_cold
      - 0.015
      - 0.062
      - 74
-     - 47
+     - 48
      - 144
      - 88
 

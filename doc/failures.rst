@@ -231,7 +231,8 @@ Range change soon after a power-up
 The bottom plates of the half-range capacitors float up with the ladder nodes while the part
 powers up in full range, and their keepers (18 nA, sized for 0.02 degree at 5.5 MHz) bring them
 back to vss only slowly. A range change within about 1 ms of such a power-up dipped the output
-common mode to 0.83 V for 0.39 us at tt. With the edge 2 ms after power-up (signoff sim runs of
+common mode to 0.83 V for 0.39 us at tt (a run of the range deck with the range pin low from
+power-up, outside signoff, before the keepers got their own gate line). With the edge 2 ms after power-up (signoff sim runs of
 the range_powerup bench on the tree of commit 3ccf2a0) the plates still sat at 257 mV at ss_cold
 and the common mode moved by 37.9 mV, against 7.2 to 11.8 mV at the other corners. A faster
 keeper costs phase in every run, so the datasheet asks for 5 ms between power-up and the first
