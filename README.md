@@ -35,6 +35,9 @@ Every figure below comes from the run of `.ci/run` on a clean clone of commit f7
 `signoff run signoff/amaf_gm.toml` both ended SIGNOFF PASS. The run took 1215 s of wall time
 and 8062 s (134 minutes) of CPU time on 8 cores. The table was made from that run's
 `spec/values.csv` by `scripts/results_table.py`.
+A second clean-clone run of `.ci/run`, on commit 1a240d0 (review mends to docs, pending and the
+Makefile's layout Python), gave the same `spec/values.csv` line for line, ended SIGNOFF PASS on
+both configurations and took 1275 s of wall time and 8243 s of CPU time.
 
 amaf_gm is drawn, so every transistor figure of the table is simulated with its extraction
 (Magic's netlist with the fingers merged by `scripts/merge_fingers.py`), in the ladder and in
