@@ -29,19 +29,24 @@ foreach {tag ramp} $ramps {
     # Backward Euler: with Gear's second order every ramp of 1 ms stopped at the PTAT loop's
     # release with "timestep too small" while the named node stood still, whatever the step.
     set body [amaf::bench::top $vcal 0 ".options maxord=1" $supply]
-    append body [string map [list @STEP@ $step @STOP@ $stop @RAMP@ $ramp] {
+    # Only the vectors that the measures read are kept: with every node saved at every accepted
+    # point, a 10 ms run grew by about 50 MB a minute. The end-of-run figures are read 1 us before
+    # the stop time, because the last accepted point may fall a hair short of it.
+    set end [expr {$stop - 1e-6}]
+    append body [string map [list @STEP@ $step @STOP@ $stop @RAMP@ $ramp @END@ $end] {
 .control
+  save v(outp) v(outn) v(xdut.c0) v(xdut.c1) v(xdut.c2) v(vdd) v(xdut.vbg)
   tran @STEP@ @STOP@ 0 @STEP@
   let cm = (v(outp)+v(outn))/2
-  let final_from = @STOP@ - 4u
-  meas tran cm_end avg cm from=$&final_from to=@STOP@
+  let final_from = @END@ - 4u
+  meas tran cm_end avg cm from=$&final_from to=@END@
   let err = abs(cm - cm_end)
   meas tran cm_settle when err=0.02 cross=LAST
-  meas tran c0_v find v(xdut.c0) at=@STOP@
-  meas tran c1_v find v(xdut.c1) at=@STOP@
-  meas tran c2_v find v(xdut.c2) at=@STOP@
-  meas tran vdd_v find v(vdd) at=@STOP@
-  meas tran vbg_v find v(xdut.vbg) at=@STOP@
+  meas tran c0_v find v(xdut.c0) at=@END@
+  meas tran c1_v find v(xdut.c1) at=@END@
+  meas tran c2_v find v(xdut.c2) at=@END@
+  meas tran vdd_v find v(vdd) at=@END@
+  meas tran vbg_v find v(xdut.vbg) at=@END@
   echo "ramp_result $&cm_end $&cm_settle $&c0_v $&c1_v $&c2_v $&vdd_v $&vbg_v"
 .endc
 }]
