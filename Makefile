@@ -82,7 +82,7 @@ SIM_EACH = xargs -P $(JOBS) -n 3 sh -c 'echo "$$1 at $$2"; \
   > build/$$0/$$1__$$2.log 2>&1; true'
 RECORD = python3 scripts/records.py --run "make $@ of $$(date +%F) on commit $$(git rev-parse --short HEAD)"
 
-.PHONY: crossings ramps drift second-caps code-step model-records range-powerup
+.PHONY: crossings ramps ramps-record drift second-caps code-step model-records range-powerup
 crossings: venv extracted model
 	rm -rf build/crossings && mkdir -p build/crossings
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
@@ -95,7 +95,14 @@ ramps: venv extracted model
 	rm -rf build/ramps && mkdir -p build/ramps
 	for corner in $(LOCKED_CORNERS); do for bench in ramps ramp_slow; do \
 	  echo ramps $$bench $$corner; done; done | $(SIM_EACH)
-	$(RECORD) figures build/ramps/*__*.log --config $(OFFCI) --out doc/startup_ramps.rst \
+	$(MAKE) --no-print-directory ramps-record
+
+# The record alone, from the logs in build/ramps; RAMPS_VOID may name figures that the bench of
+# those runs measured wrongly (--void FIGURE=REASON), which the record then marks not valid.
+RAMPS_VOID ?=
+ramps-record:
+	python3 scripts/records.py --run "make ramps of $$(date +%F) on commit $$(git rev-parse --short HEAD)" \
+	  figures build/ramps/*__*.log --config $(OFFCI) --out doc/startup_ramps.rst $(RAMPS_VOID) \
 	  --title "Start-up on supply ramps" \
 	  --intro "The whole filter was powered up by make ramps from supply ramps of 1 us, 1 ms and 10 ms with the input at vref and Vcal held at 1.625 V, the middle of code 4. Each ramp reports the code reached, vbg, the output common mode and the time after the end of the ramp for the common mode to settle within 20 mV (negative where it settled before the supply reached its final value)."
 

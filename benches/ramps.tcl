@@ -31,15 +31,16 @@ foreach {tag ramp} $ramps {
     set body [amaf::bench::top $vcal 0 ".options maxord=1" $supply]
     # Only the vectors that the measures read are kept: with every node saved at every accepted
     # point, a 10 ms run grew by about 50 MB a minute. The end-of-run figures are read 1 us before
-    # the stop time, because the last accepted point may fall a hair short of it.
+    # the stop time, because the last accepted point may fall a hair short of it. The common mode
+    # is read at that instant: an average over the last 4 us held no accepted point at the 10 us
+    # step of the 10 ms ramp, and ngspice returned 0 for it.
     set end [expr {$stop - 1e-6}]
     append body [string map [list @STEP@ $step @STOP@ $stop @RAMP@ $ramp @END@ $end] {
 .control
   save v(outp) v(outn) v(xdut.c0) v(xdut.c1) v(xdut.c2) v(vdd) v(xdut.vbg)
   tran @STEP@ @STOP@ 0 @STEP@
   let cm = (v(outp)+v(outn))/2
-  let final_from = @END@ - 4u
-  meas tran cm_end avg cm from=$&final_from to=@END@
+  meas tran cm_end find cm at=@END@
   let err = abs(cm - cm_end)
   meas tran cm_settle when err=0.02 cross=LAST
   meas tran c0_v find v(xdut.c0) at=@END@

@@ -175,9 +175,10 @@ rows are those of ``signoff/amaf.toml``, tests are under ``tests/``.
      - Numerical, not a fast event: the named node stood still at the stop, and the stop moved or
        went away with the step, order, gmin or method. The ramp bench integrates with backward
        Euler, and every simulation carries rshunt=1e12.
-     - ``make ramps`` (record ``doc/startup_ramps.rst``: the 1 us and 1 ms ramps reach code 4
-       at every corner; the 10 ms ramp has no result yet and is on ``signoff/pending``); row
-       startup stays on the short bench.
+     - ``make ramps`` (record ``doc/startup_ramps.rst``: the 1 us, 1 ms and 10 ms ramps reach
+       code 4 at every corner with vbg as after the short ramps; the 10 ms ramp's common-mode
+       figures are marked not valid there and stay on ``signoff/pending``, see the failure note
+       on the 10 ms ramp); row startup stays on the short bench.
    * - F8
      - ``make filter-tt`` stopped on a fresh machine for want of scipy.
      - medium

@@ -269,3 +269,42 @@ that modulation became differential gain. Driving the input amplifier differenti
 nothing, and the model with the extracted cell's cubic term gave only 0.67 %. The keepers now
 share one gate line, kb, fed from the first cell's diode through 200 kohm and held by 2 pF,
 and the same decks gave 19 mV down to 0.15 mV on the diodes and a gain spread of 1.0 %.
+
+Start-up on the 10 ms supply ramp
+---------------------------------
+
+The whole-filter start-up on a 10 ms supply ramp took three attempts (bench ramp_slow,
+``benches/ramps.tcl``):
+
+1. The numerical stops in the bias core above (3.6 ms at ss_cold, 2.4 ms at ff_cold), after which
+   every internal node of amaf_bias got its wiring estimate.
+2. ``signoff sim`` of ramp_slow on the tree of commit 03c0634 gave no result at any corner: at tt
+   and ss_hot ngspice ended within 2 s of its initial transient solution, and at ss_cold and
+   ff_cold the end-of-ramp measures failed with "out of interval" after about 100 minutes. The
+   bench's log check reports the first pattern that it finds, here "Error:" from the measures,
+   so whether the transient itself ended early was not read from those logs.
+3. ``make ramps`` on commit e3ebf4c. That commit keeps only the seven vectors that the measures
+   read (a 10 ms run of the earlier deck at tt, with every node saved, grew from 283 MB to 559 MB
+   of memory between its second and fifth minute) and reads the end-of-run figures 1 us before
+   the stop time. All four corners came up at code 4 with vbg at 1.2002 V (tt), 1.1928 V
+   (ss_hot), 1.1922 V (ss_cold) and 1.2068 V (ff_cold), the same to four digits as after the
+   1 ms ramp, in 130 (ff_cold) to 178 minutes (ss_hot) a corner with eight runs sharing 8 cores. Its common-mode figures,
+   ramp_10ms_cm_v and ramp_10ms_settle_us, are not valid: the bench averaged the common mode over
+   the last 4 us, which held no accepted point at the 10 us step of that ramp, and ngspice
+   returned 0 (a small RC deck at a 10 us step gave the same: 0 from the 4 us average and 1.6 V
+   from ``find`` at the end). The bench now reads the common mode with ``find`` at the end
+   instant, and run by hand on the tt netlists of that run it gave the record's 1 us figures
+   again (1.6132 V, settled 9.72 us after the ramp); the 10 ms ramp has not been rerun with it, so its common mode after the ramp has no
+   figure. The record marks those two figures not valid (``make ramps-record`` with
+   ``RAMPS_VOID`` naming them and the reason).
+
+Probes of the same deck with other settings, run with ngspice alone: with reltol 1e-3 it
+stopped with "timestep too small" in amaf_bias at 2.66 ms (tt), 2.15 ms (ss_hot) and 3.61 ms
+(ss_cold), and at tt also with gmin 1e-9 or 1e-10, with itl4 100 or with the trapezoidal method.
+With reltol 1e-3 and a 1 us step it passed that point and stopped at 5.26 ms (tt), 6.58 ms
+(ss_hot) and 6.71 ms (ss_cold), vdd 1.7 to 2.0 V, in amaf_bias while the PTAT loop started: at
+tt bst fell from 1.69 to 0.67 V and vgn rose from 1.13 to 1.43 V within 6 us, the nodes still
+moving at the stop (in pnpMPA device xqb1). With reltol 1e-4 and the 10 us step the tt deck
+passed 3.2 ms in 2 minutes; with reltol 1e-4 and a 1 us step the decks of tt, ss_hot and
+ss_cold were stopped unfinished after 65 minutes. The bench keeps reltol 1e-4 and the 10 us step, with which the
+corners of attempt 3 ran through.

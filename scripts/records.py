@@ -82,8 +82,17 @@ def main(argv=None):
     parser.add_argument("--intro", required=True)
     parser.add_argument("--run", required=True, help="the run that made the logs")
     parser.add_argument("--out", type=Path, required=True)
+    parser.add_argument("--void", action="append", default=[], metavar="FIGURE=REASON",
+                        help="a figure that the bench of these runs measured wrongly: its values "
+                             "are marked not valid and listed with the reason")
     args = parser.parse_args(argv)
 
+    voids = {}
+    for entry in args.void:
+        name, _, reason = entry.partition("=")
+        if not name or not reason:
+            raise ValueError(f"--void {entry}: FIGURE=REASON expected")
+        voids[name] = reason
     records, misses = [], []
     for log in sorted(args.logs):
         bench, corner = log.stem.split("__")
@@ -96,8 +105,17 @@ def main(argv=None):
         else:
             if not figures and not failures:
                 raise ValueError(f"{log}: no figures")
-            records += [[bench, corner, name, value] for name, value in figures.items()]
+            for name, value in figures.items():
+                if name in voids:
+                    records.append([bench, corner, name, f"{value} (not valid)"])
+                    misses.append(f"{name} at {corner} ({bench}): not valid, {voids[name]}")
+                else:
+                    records.append([bench, corner, name, value])
         misses += [f"{bench} at {corner}: {failure}" for failure in failures]
+
+    unused = set(voids) - {record[2] for record in records}
+    if unused:
+        raise ValueError(f"--void names no figure of these logs: {', '.join(sorted(unused))}")
 
     corners, pending = [], [args.config]
     while pending:

@@ -44,3 +44,33 @@ def test_shortened_line_without_its_command_log_fails(tmp_path):
     (tmp_path / "run" / "spec" / "bench" / "tt" / "command.log").unlink()
     with pytest.raises(ValueError, match="missing"):
         records.read_log(log)
+
+
+def record_of(tmp_path, *extra):
+    log = write_run(tmp_path, 3, 3)
+    config = tmp_path / "corners.toml"
+    config.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 3.3\ntemp = 27\n')
+    out = tmp_path / "record.rst"
+    records.main(["figures", str(log), "--config", str(config), "--title", "T", "--intro", "I",
+                  "--run", "a run", "--out", str(out), *extra])
+    return out.read_text()
+
+
+def test_void_marks_only_its_figure_and_lists_the_reason(tmp_path):
+    text = record_of(tmp_path, "--void", "figure1=window held no point")
+    assert "     - 1.5 (not valid)" in text
+    assert "     - 0.5\n" in text and "     - 2.5\n" in text
+    assert "- figure1 at tt (bench): not valid, window held no point" in text
+    assert "None." not in text
+
+
+def test_without_void_every_value_stands(tmp_path):
+    text = record_of(tmp_path)
+    assert "not valid" not in text
+    assert "None." in text
+
+
+@pytest.mark.parametrize("entry", ["figure9=no such figure", "figure1", "=reason"])
+def test_void_that_matches_nothing_or_is_garbled_fails(tmp_path, entry):
+    with pytest.raises(ValueError):
+        record_of(tmp_path, "--void", entry)

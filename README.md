@@ -95,8 +95,10 @@ layout fault caught. All five planted faults of signoff/amaf.toml and signoff/am
 caught.
 
 Not met, each with its reason on `signoff/pending`: the stretch rows ripple_tight (0.253 dB at
-ff_cold), dg (1.04 %) and dp (0.69 degree). Whole-filter start-up on a 10 ms supply ramp has no
-result yet, and signoff's own logic check does not apply to this configuration (a 'tool:' row).
+ff_cold), dg (1.04 %) and dp (0.69 degree). On a 10 ms supply ramp the whole filter comes up at
+code 4 at every corner, but the output common mode after that ramp has no valid figure yet
+(`doc/startup_ramps.rst`), and signoff's own logic check does not apply to this configuration (a
+'tool:' row).
 The datasheet is `doc/datasheet.rst`.
 
 ## Pins
