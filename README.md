@@ -41,8 +41,9 @@ both configurations and took 1275 s of wall time and 8243 s of CPU time.
 A third, on commit 03515cc (the start-up ramp bench and record, the record generator), gave the
 same table again and SIGNOFF PASS on both configurations, but took 1931 s of wall time and
 12834 s (213 minutes) of CPU time on 8 cores, over the 30 minutes and 180 CPU-minutes aimed
-at. None of the files that CI runs changed between 1a240d0 and 03515cc; why the same work took
-longer on that day's machine is not known.
+at. Between 1a240d0 and 03515cc no circuit, bench or configuration that `signoff run` uses
+changed (`make test` gained five tests of the record generator); why the same work took longer
+in that run is not known.
 
 amaf_gm is drawn, so every transistor figure of the table is simulated with its extraction
 (Magic's netlist with the fingers merged by `scripts/merge_fingers.py`), in the ladder and in
