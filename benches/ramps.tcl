@@ -30,10 +30,10 @@ foreach {tag ramp} $ramps {
     # release with "timestep too small" while the named node stood still, whatever the step.
     set body [amaf::bench::top $vcal 0 ".options maxord=1" $supply]
     # Only the vectors that the measures read are kept: with every node saved at every accepted
-    # point, a 10 ms run grew by about 50 MB a minute. The end-of-run figures are read 1 us before
-    # the stop time, because the last accepted point may fall a hair short of it. The common mode
-    # is read at that instant: an average over the last 4 us held no accepted point at the 10 us
-    # step of the 10 ms ramp, and ngspice returned 0 for it.
+    # point, a 10 ms run at tt grew from 283 to 559 MB between its second and fifth minute. The
+    # end-of-run figures are read 1 us before the stop time, because the last accepted point may
+    # fall a hair short of it. The common mode is read at that instant: an average over the last
+    # 4 us held no accepted point at the 10 us step of the 10 ms ramp, and ngspice returned 0.
     set end [expr {$stop - 1e-6}]
     append body [string map [list @STEP@ $step @STOP@ $stop @RAMP@ $ramp @END@ $end] {
 .control
