@@ -16,22 +16,23 @@ Xg9 l4p l4n outp outn outp outn vcm vfine c0 c1 c2 ibias_g9 vdd vss amaf_gm ; L4
 Xg10 outp outn outn outp outn outp vcm vfine c0 c1 c2 ibias_g10 vdd vss amaf_gm ; load termination
 
 * FULL-RANGE CAPACITORS
-* element value at Gm = 200 uA/V less the node's cells, switches and wiring
-* C1 13.4 pF, 12.74 pF drawn: three cell outputs, two inputs
-XCC1p n1p vss cap_cmim w=92.11u l=92.11u m=1
-XCC1n n1n vss cap_cmim w=92.11u l=92.11u m=1
-* L2 13.55 pF, 13.02 pF drawn: two outputs, two inputs
-XCL2p l2p vss cap_cmim w=93.11u l=93.11u m=1
-XCL2n l2n vss cap_cmim w=93.11u l=93.11u m=1
-* C3 19.74 pF, 18.96 pF drawn: two outputs, two inputs, both floating-capacitor switches
-XCC3p n3p vss cap_cmim w=112.37u l=112.37u m=1
-XCC3n n3n vss cap_cmim w=112.37u l=112.37u m=1
-* L4 10.12 pF, 9.62 pF drawn: two outputs, two inputs
-XCL4p l4p vss cap_cmim w=80.03u l=80.03u m=1
-XCL4n l4n vss cap_cmim w=80.03u l=80.03u m=1
-* C5 10.54 pF, 7.89 pF drawn: also less the converter's 2 pF
-XCC5p outp vss cap_cmim w=72.47u l=72.47u m=1
-XCC5n outn vss cap_cmim w=72.47u l=72.47u m=1
+* element value at Gm = 200 uA/V less the node's cells, switches and wiring, as the model bench
+* measures the node totals at tt
+* C1 13.4 pF, 11.87 pF drawn: three cell outputs, two inputs
+XCC1p n1p vss cap_cmim w=88.89u l=88.89u m=1
+XCC1n n1n vss cap_cmim w=88.89u l=88.89u m=1
+* L2 13.55 pF, 12.29 pF drawn: two outputs, two inputs
+XCL2p l2p vss cap_cmim w=90.45u l=90.45u m=1
+XCL2n l2n vss cap_cmim w=90.45u l=90.45u m=1
+* C3 19.74 pF, 18.32 pF drawn: two outputs, two inputs, both floating-capacitor switches
+XCC3p n3p vss cap_cmim w=110.45u l=110.45u m=1
+XCC3n n3n vss cap_cmim w=110.45u l=110.45u m=1
+* L4 10.12 pF, 8.88 pF drawn: two outputs, two inputs
+XCL4p l4p vss cap_cmim w=76.91u l=76.91u m=1
+XCL4n l4n vss cap_cmim w=76.91u l=76.91u m=1
+* C5 10.54 pF, 7.22 pF drawn: also less the converter's 2 pF
+XCC5p outp vss cap_cmim w=69.31u l=69.31u m=1
+XCC5n outn vss cap_cmim w=69.31u l=69.31u m=1
 * C2 and C4 float between the node pairs on each side
 XCC2p n1p n3p cap_cmim w=37.45u l=37.45u m=1 ; 2.11 pF
 XCC2n n1n n3n cap_cmim w=37.45u l=37.45u m=1
@@ -39,44 +40,45 @@ XCC4p n3p outp cap_cmim w=64.03u l=64.03u m=1 ; 6.16 pF
 XCC4n n3n outn cap_cmim w=64.03u l=64.03u m=1
 
 * HALF-RANGE CAPACITORS
-* the whole element value again, plus what its off switch hung on the node in full range
+* the whole element value again, plus what its off switch hung on the node in full range, so
+* that half range doubles each node total that the model bench measures at tt
 * A keeper holds each bottom plate at vss in full range, where its switch is off. At 18 nA and
 * 0.13 uS it costs 0.02 degree at 5.5 MHz, but after a power-up in full range the plates take
 * about 1 ms to come down, and a range change before that moves the common mode.
 * The keepers' gates sit on their own line kb. Their gate capacitance carries almost the whole
 * node signal from the plate, and on the cells' bias diodes it modulated the sinks with the
 * signal, which with the DC level gave 4.9 % of differential gain.
-XCC1hp n1p bC1p cap_cmim w=94.89u l=94.89u m=1
-XCC1hn n1n bC1n cap_cmim w=94.89u l=94.89u m=1
+XCC1hp n1p bC1p cap_cmim w=95.16u l=95.16u m=1
+XCC1hn n1n bC1n cap_cmim w=95.16u l=95.16u m=1
 * bottom-plate switch, Ron C under 0.1 degree at 2.94 MHz
 XSC1p bC1p rng vss vss sg13_hv_nmos w=240u l=0.45u ng=24 as=39p ad=36p ps=268u pd=247u
 XSC1n bC1n rng vss vss sg13_hv_nmos w=240u l=0.45u ng=24 as=39p ad=36p ps=268u pd=247u
 * keeper, 1/2000 of a cell's bias diode
 XQC1p bC1p kb vss vss sg13_hv_nmos w=1u l=250u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XQC1n bC1n kb vss vss sg13_hv_nmos w=1u l=250u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XCL2hp l2p bL2p cap_cmim w=95.41u l=95.41u m=1
-XCL2hn l2n bL2n cap_cmim w=95.41u l=95.41u m=1
+XCL2hp l2p bL2p cap_cmim w=96.69u l=96.69u m=1
+XCL2hn l2n bL2n cap_cmim w=96.69u l=96.69u m=1
 * bottom-plate switch, Ron C under 0.1 degree at 2.94 MHz
 XSL2p bL2p rng vss vss sg13_hv_nmos w=240u l=0.45u ng=24 as=39p ad=36p ps=268u pd=247u
 XSL2n bL2n rng vss vss sg13_hv_nmos w=240u l=0.45u ng=24 as=39p ad=36p ps=268u pd=247u
 XQL2p bL2p kb vss vss sg13_hv_nmos w=1u l=250u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XQL2n bL2n kb vss vss sg13_hv_nmos w=1u l=250u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XCC3hp n3p bC3p cap_cmim w=115.13u l=115.13u m=1
-XCC3hn n3n bC3n cap_cmim w=115.13u l=115.13u m=1
+XCC3hp n3p bC3p cap_cmim w=113.22u l=113.22u m=1
+XCC3hn n3n bC3n cap_cmim w=113.22u l=113.22u m=1
 * bottom-plate switch, Ron C under 0.1 degree at 2.94 MHz
 XSC3p bC3p rng vss vss sg13_hv_nmos w=320u l=0.45u ng=32 as=51p ad=48p ps=350u pd=330u
 XSC3n bC3n rng vss vss sg13_hv_nmos w=320u l=0.45u ng=32 as=51p ad=48p ps=350u pd=330u
 XQC3p bC3p kb vss vss sg13_hv_nmos w=1u l=250u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XQC3n bC3n kb vss vss sg13_hv_nmos w=1u l=250u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XCL4hp l4p bL4p cap_cmim w=82.45u l=82.45u m=1
-XCL4hn l4n bL4n cap_cmim w=82.45u l=82.45u m=1
+XCL4hp l4p bL4p cap_cmim w=83.93u l=83.93u m=1
+XCL4hn l4n bL4n cap_cmim w=83.93u l=83.93u m=1
 * bottom-plate switch, Ron C under 0.1 degree at 2.94 MHz
 XSL4p bL4p rng vss vss sg13_hv_nmos w=180u l=0.45u ng=18 as=30p ad=27p ps=206u pd=185u
 XSL4n bL4n rng vss vss sg13_hv_nmos w=180u l=0.45u ng=18 as=30p ad=27p ps=206u pd=185u
 XQL4p bL4p kb vss vss sg13_hv_nmos w=1u l=250u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XQL4n bL4n kb vss vss sg13_hv_nmos w=1u l=250u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XCC5hp outp bC5p cap_cmim w=84.13u l=84.13u m=1
-XCC5hn outn bC5n cap_cmim w=84.13u l=84.13u m=1
+XCC5hp outp bC5p cap_cmim w=82.7u l=82.7u m=1
+XCC5hn outn bC5n cap_cmim w=82.7u l=82.7u m=1
 * bottom-plate switch, Ron C under 0.1 degree at 2.94 MHz
 XSC5p bC5p rng vss vss sg13_hv_nmos w=180u l=0.45u ng=18 as=30p ad=27p ps=206u pd=185u
 XSC5n bC5n rng vss vss sg13_hv_nmos w=180u l=0.45u ng=18 as=30p ad=27p ps=206u pd=185u
