@@ -363,6 +363,8 @@ proc amaf::filter::response {tag vcal range} {
 # Output noise density over 100 Hz to 100 MHz, from the full-range point at the same Vcal.
 proc amaf::filter::noise {tag vcal} {
     run_whole $tag $vcal [amaf::bench::env SIGNOFF_VDD] {} 0 {
+* ngspice runs no noise analysis under KLU
+.options sparse
 .control
   op
   print all > @TAG@_op.txt
