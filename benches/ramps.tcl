@@ -28,7 +28,11 @@ foreach {tag ramp} $ramps {
     set supply "PWL(0 0 $ramp {vdd})"
     # Backward Euler: with Gear's second order every ramp of 1 ms stopped at the PTAT loop's
     # release with "timestep too small" while the named node stood still, whatever the step.
+    # Sparse rather than KLU: under KLU the 10 ms ramp at ss_cold stopped at 1.95 ms with
+    # "timestep too small" at xbias.vbn, and under Sparse it had run at every corner before the
+    # ladder capacitors were re-centred.
     set body [amaf::bench::top $vcal 0 ".options maxord=1" $supply]
+    append body ".options sparse\n"
     # Only the vectors that the measures read are kept: with every node saved at every accepted
     # point, a 10 ms run at tt grew from 283 to 559 MB between its second and fifth minute. The
     # end-of-run figures are read 1 us before the stop time, because the last accepted point may
