@@ -5,7 +5,6 @@ import os
 import sys
 
 import numpy as np
-from scipy.interpolate import CubicSpline
 
 
 # FILE INPUT
@@ -199,6 +198,9 @@ def coherent_record(time, value, base_freq, t_start=None, samples_per_period=64)
     count = periods * samples_per_period
     grid = time[-1] - periods * period + np.arange(count) * (period / samples_per_period)
     grid[0] = max(grid[0], time[0])
+    # scipy takes a second to import, so only the transient records load it
+    from scipy.interpolate import CubicSpline
+
     spline = CubicSpline(time, value)
     return grid, spline(grid), periods
 

@@ -5,7 +5,6 @@ import os
 import sys
 
 import numpy as np
-from scipy.optimize import least_squares
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from amaf_measure import read_complex, read_real  # noqa: E402
@@ -59,6 +58,9 @@ def fit_gm(freq, y, f_max=30e6):
         model = p[0] * 1e-6 * (1 + 1j * freq * p[1] * 1e-9) / (1 + 1j * freq * p[2] * 1e-9)
         error = model / y - 1
         return np.concatenate([error.real, error.imag])
+
+    # scipy takes a second to import, so only this fit loads it
+    from scipy.optimize import least_squares
 
     result = least_squares(residual, start, bounds=([0, -np.inf, 0], [np.inf, np.inf, np.inf]),
                            x_scale=[max(abs(start[0]), 1e-3), 1.0, 1.0], xtol=1e-14, ftol=1e-14,

@@ -40,9 +40,18 @@ proc amaf::bench::deck {name body {override {}}} {
     return $path
 }
 
-# The trim runs at 3.3 V and 27 C, whatever the corner's supply and temperature.
+# The trim runs at 3.3 V and 27 C, whatever the corner's supply and temperature. At a corner of
+# those conditions nothing needs overriding, and the trimmed part is already the corner's.
 proc amaf::bench::trim_conditions {} {
+    if {abs([env SIGNOFF_VDD] - 3.3) < 1e-9 && abs([env SIGNOFF_TEMP] - 27) < 1e-9} {
+        return {}
+    }
     return ".param vdd=3.3\n.temp 27"
+}
+
+# A mismatch sample, rather than a corner
+proc amaf::bench::sample {} {
+    expr {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne ""}
 }
 
 # Every run is checked for ngspice errors, because a failed analysis still exits 0.

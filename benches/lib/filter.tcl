@@ -9,16 +9,48 @@ namespace eval amaf::filter {
     variable points {}
     # key of the point that the part holds now
     variable current {}
+    # node voltages of the last point of each code, under the same keys
+    variable codes {}
+    # least distance of vhalf from every comparator tap at which a DC point is unique
+    variable clearance 0.020
+    # the same before the taps are known, from their nominal levels
+    variable nominal_clearance 0.030
 }
 
 # OPERATING POINTS
-# Every state comes from a transient of the whole deck, because a deck with other instances draws
-# other mismatch: a settle of the bias and the tuning interface alone put comparator 4 of a
-# sample on the other side of its window. A DC point inside a comparator's hysteresis window has
-# two solutions, so the operating point of each measurement starts from the settled transient,
-# and its code must match the transient's. A new supply, condition or range starts from a
-# power-up with Vcal held, as on the bench. At the same conditions the part moves from its last
-# operating point to the new Vcal through the points of via, as a trim on silicon would.
+# A comparator whose input sits more than 20 mV from its tap at vhalf (the tuning bench puts its
+# trip points 7 to 9 mV either side at tt) has one DC state, so at such a Vcal the whole filter has one operating point and
+# the measurement's own operating point is taken as it is: from scratch at a power-up, and at
+# the same conditions from the last point of the code that the taps give. Newton fails from a
+# point of another code, so a code change is made by a short transient first. Every such point
+# is checked against the taps that it solves for. Anywhere else the state depends on how the part got there, so a
+# power-up is a transient of the whole deck with Vcal held, a move at the same conditions is a
+# transient through the points of via, as a trim on silicon would make it, and the measurement's
+# operating point starts from the transient's end and must hold its code.
+# Analyses that a control section runs, in order
+proc amaf::filter::analyses {control} {
+    lmap {line name} [regexp -all -inline -line {^\s*(op|ac|sp|noise|tran|dc)\s} $control] { set name }
+}
+
+# Operating point from scratch, for a Vcal clear of every threshold. Every analysis of a deck
+# takes its own operating point from the nodesets, which from scratch means gmin stepping each
+# time, so a control of more than one analysis gets its start from this deck. So does an
+# S-parameter analysis, whose ports stopped gmin stepping and source stepping from scratch.
+proc amaf::filter::power_up {tag vcal override range} {
+    set body [amaf::bench::top $vcal $range]
+    append body [string map [list @TAG@ $tag] {
+* Newton from scratch goes on to gmin stepping after the default 100 iterations.
+.options itl1=100
+.control
+  op
+  print all > @TAG@_power_up_op.txt
+.endc
+}]
+    amaf::bench::ngspice [amaf::bench::deck ${tag}_power_up $body $override]
+    read_operating_point [file join [amaf::bench::workdir] ${tag}_power_up_op.txt] xdut.
+}
+
+# A power-up transient, for a Vcal near a threshold.
 proc amaf::filter::seed {tag vcal override range} {
     set body [amaf::bench::top $vcal $range {} {PWL(0 0 0.1u {vdd})}]
     append body [string map [list @TAG@ $tag] {
@@ -35,12 +67,16 @@ proc amaf::filter::seed {tag vcal override range} {
 
 # Vcal ramps at 0.2 V/us from the last point through each point of via, holding 0.5 us at each,
 # and holds 2 us at the new value. The last point's solution gives the start.
-proc amaf::filter::move {tag from via vcal nodes override range} {
+# With fast set the new Vcal is clear of every threshold, so only the comparators' new states are
+# wanted from the transient and the operating point that follows settles the rest: Vcal then
+# ramps at 1 V/us and holds 0.2 us at each point and 0.5 us at the end.
+proc amaf::filter::move {tag from via vcal nodes override range {fast 0}} {
+    lassign [expr {$fast ? {1e6 0.05e-6 0.2e-6 0.5e-6} : {0.2e6 0.1e-6 0.5e-6 2e-6}}] rate shortest pause end
     set time 0.2e-6
     set pwl [list 0 $from $time $from]
     set level $from
-    foreach point [concat $via [list $vcal]] hold [concat [lrepeat [llength $via] 0.5e-6] 2e-6] {
-        set time [expr {$time + max(0.1e-6, abs($point - $level) / 0.2e6)}]
+    foreach point [concat $via [list $vcal]] hold [concat [lrepeat [llength $via] $pause] $end] {
+        set time [expr {$time + max($shortest, abs($point - $level) / $rate)}]
         lappend pwl [format %.4g $time] $point
         set time [expr {$time + $hold}]
         lappend pwl [format %.4g $time] $point
@@ -63,11 +99,12 @@ proc amaf::filter::move {tag from via vcal nodes override range} {
     whole_nodes [read_last_point [file join [amaf::bench::workdir] ${tag}_move_state.txt]]
 }
 
-# The range pin switches 0.2 us into a transient from the last point, and the part holds 3 us in
-# the new range (range_cm_recovery is under 2 us), as a range change on silicon would. The new
-# range's point then needs no power-up of its own.
+# The other range at the same Vcal and code. The range switches change no comparator input, so
+# the new range's operating point starts from the last one and needs no power-up; the range
+# bench shows the transient of a range edge itself.
 proc amaf::filter::switch_range {tag vcal to_range} {
     variable points
+    variable codes
     variable current
     if {$current eq {}} {
         error "no operating point to switch the range from"
@@ -80,25 +117,20 @@ proc amaf::filter::switch_range {tag vcal to_range} {
     if {abs([dict get $point vcal] - $vcal) > 1e-9} {
         error "the last point is at Vcal [dict get $point vcal] V, not $vcal V"
     }
-    set body [amaf::bench::top $vcal $range [write_nodesets ${tag}_from [dict get $point nodes]]]
-    set edge [expr {$to_range ? "0.2u 0 0.205u {vdd}" : "0.2u {vdd} 0.205u 0"}]
-    set body [string map [list "Vrange rangesrc 0 {range*vdd}" "Vrange rangesrc 0 PWL(0 {range*vdd} $edge)"] $body]
-    append body [string map [list @TAG@ $tag] {
-.options abstol=1e-13
-.control
-  tran @STEP@ 3.2u 3.1u @STEP@
-  set wr_singlescale
-  set wr_vecnames
-  wrdata @TAG@_switch_state.txt all
-.endc
-}]
-    transient ${tag}_switch $body $override
-    set nodes [whole_nodes [read_last_point [file join [amaf::bench::workdir] ${tag}_switch_state.txt]]]
+    # The range drivers start at the new range's logic levels: held at the old range, they sent
+    # the operating point into gmin stepping.
+    set nodes [dict get $point nodes]
+    set high [expr {$to_range ? $vdd : 0.0}]
+    set low [expr {$to_range ? 0.0 : $vdd}]
+    dict set nodes xdut.xladder.ra $low
+    dict set nodes xdut.xladder.rng $high
+    dict set nodes xdut.xladder.rngb $low
+    dict set point nodes $nodes
     set key [list $vdd $override $to_range]
-    set code [code_of $nodes $vdd]
-    dict set points $key [dict create vcal $vcal code $code nodes $nodes]
+    dict set points $key $point
+    dict set codes $key [dict get $point code] $nodes
     set current $key
-    return $code
+    return [dict get $point code]
 }
 
 # Whole-filter transients stop with "timestep too small" in the bias at some comparator, logic
@@ -203,6 +235,39 @@ proc amaf::filter::write_nodesets {tag values} {
     return ".include $path"
 }
 
+# Least distance of vhalf from a tap, and the code that the taps give, at the operating point of
+# nodes, or with vhalf scaled as the divider would scale it at another Vcal.
+proc amaf::filter::taps {nodes {scale 1.0}} {
+    if {![dict exists $nodes xdut.xtune.vhalf]} {
+        error "no xdut.xtune.vhalf in the whole-filter state"
+    }
+    set vhalf [expr {[dict get $nodes xdut.xtune.vhalf] * $scale}]
+    set least Inf
+    set code 0
+    foreach index {1 2 3 4 5 6 7} {
+        set name xdut.xtune.tap$index
+        if {![dict exists $nodes $name]} {
+            error "no $name in the whole-filter state"
+        }
+        set tap [dict get $nodes $name]
+        set least [expr {min($least, abs($vhalf - $tap))}]
+        if {$vhalf > $tap} {
+            incr code
+        }
+    }
+    list $least $code
+}
+
+proc amaf::filter::nominal_clear {vcal} {
+    variable nominal_clearance
+    foreach index {1 2 3 4 5 6 7} {
+        if {abs($vcal / 2.0 - (0.25 + 0.125 * $index)) < $nominal_clearance} {
+            return 0
+        }
+    }
+    return 1
+}
+
 # CODE
 # Code from node voltages. A comparator output or code line more than a tenth of the supply
 # from both rails is undecided and fails the run.
@@ -234,40 +299,82 @@ proc amaf::filter::code_of {nodes vdd} {
 }
 
 # Power-up, or a move at the same conditions, then the operating point and the analyses of
-# control. Returns the ngspice log and keeps the new point.
-proc amaf::filter::run_whole {tag vcal vdd override range control {via {}}} {
+# control, which must write the operating point to @TAG@_op.txt. fixture is a string map of the
+# measurement deck's fixture. Returns the ngspice log and keeps the new point.
+proc amaf::filter::run_whole {tag vcal vdd override range control {via {}} {fixture {}}} {
     variable points
+    variable codes
     variable current
-    set key [list $vdd $override $range]
-    if {[dict exists $points $key] && $via eq {} && abs([dict get $points $key vcal] - $vcal) < 1e-9} {
-        set nodes [dict get $points $key nodes]
-    } elseif {$current eq $key} {
-        set point [dict get $points $key]
-        set nodes [move $tag [dict get $point vcal] $via $vcal [dict get $point nodes] $override $range]
-    } elseif {$via eq {}} {
-        set nodes [seed $tag $vcal $override $range]
-    } else {
-        set nodes [seed $tag [lindex $via 0] $override $range]
-        set nodes [move $tag [lindex $via 0] [lrange $via 1 end] $vcal $nodes $override $range]
+    variable clearance
+    set key [list [expr {double($vdd)}] $override $range]
+    set last {}
+    if {[dict exists $points $key] && ($current eq $key || $via eq {})} {
+        set last [dict get $points $key]
     }
-    set settled [code_of $nodes $vdd]
-    set current $key
 
-    set body [amaf::bench::top $vcal $range [write_nodesets $tag $nodes]]
-    append body [string map [list @TAG@ $tag] $control]
-    set log [amaf::bench::ngspice [amaf::bench::deck $tag $body $override]]
-    set nodes [read_operating_point [file join [amaf::bench::workdir] ${tag}_op.txt] xdut.]
-    set code [code_of $nodes $vdd]
-    if {$code != $settled} {
-        error "operating point at Vcal $vcal V holds code $code, the settled transient code $settled"
+    # A point taken as unique that its own taps do not confirm is made again by the transient.
+    foreach direct {1 0} {
+        # settled empty: the code is checked against the point's taps
+        set settled {}
+        if {$last ne {} && $via eq {} && abs([dict get $last vcal] - $vcal) < 1e-9} {
+            set nodes [dict get $last nodes]
+            set settled [dict get $last code]
+        } elseif {$last ne {} && $current eq $key} {
+            lassign [taps [dict get $last nodes] [expr {$vcal / [dict get $last vcal]}]] least code
+            set clear [expr {$direct && $least >= $clearance}]
+            if {$clear && [dict exists $codes $key $code]} {
+                set nodes [dict get $codes $key $code]
+            } else {
+                set nodes [move $tag [dict get $last vcal] $via $vcal [dict get $last nodes] \
+                    $override $range $clear]
+                set settled [code_of $nodes $vdd]
+            }
+        } elseif {$direct && $via eq {} && [nominal_clear $vcal]} {
+            set nodes [expr {[analyses $control] eq "ac" ? {} : [power_up $tag $vcal $override $range]}]
+        } elseif {$via eq {}} {
+            set nodes [seed $tag $vcal $override $range]
+            set settled [code_of $nodes $vdd]
+        } else {
+            set nodes [seed $tag [lindex $via 0] $override $range]
+            set nodes [move $tag [lindex $via 0] [lrange $via 1 end] $vcal $nodes $override $range]
+            set settled [code_of $nodes $vdd]
+        }
+
+        set body [amaf::bench::top $vcal $range [expr {$nodes eq {} ? {} : [write_nodesets $tag $nodes]}]]
+        set body [string map $fixture $body]
+        if {$nodes eq {}} {
+            append body "* Newton from scratch goes on to gmin stepping after the default 100 iterations.\n"
+            append body ".options itl1=100\n"
+        }
+        append body [string map [list @TAG@ $tag] $control]
+        set log [amaf::bench::ngspice [amaf::bench::deck $tag $body $override]]
+        set nodes [read_operating_point [file join [amaf::bench::workdir] ${tag}_op.txt] xdut.]
+        set code [code_of $nodes $vdd]
+        if {$settled ne {}} {
+            if {$code != $settled} {
+                error "operating point at Vcal $vcal V holds code $code, the settled transient code $settled"
+            }
+            break
+        }
+        lassign [taps $nodes] least expected
+        if {$least >= $clearance && $code == $expected} {
+            break
+        }
+        puts [format "operating point at Vcal %.4f V: vhalf %.1f mV from a tap, code %d against %d\
+            from the taps, so it is made again from a transient" $vcal [expr {$least * 1e3}] $code $expected]
+        file rename -force [file join [amaf::bench::workdir] ${tag}.log] \
+            [file join [amaf::bench::workdir] ${tag}_direct.log]
     }
+    set current $key
     dict set points $key [dict create vcal $vcal code $code nodes $nodes]
+    dict set codes $key $code $nodes
     return $log
 }
 
 # The part is switched off: the next run at any conditions powers up.
 proc amaf::filter::power_down {} {
     variable points {}
+    variable codes {}
     variable current {}
 }
 
@@ -308,12 +415,13 @@ proc amaf::filter::trim_measure {vcal frequencies via} {
     set start [clock milliseconds]
     set tag trim_[format %03d $calls]
     run_whole $tag $vcal 3.3 [amaf::bench::trim_conditions] 0 {
+.options keepopinfo
 .control
-  op
-  print all > @TAG@_op.txt
   ac dec 100 1e5 1.02e7
   let gain = v(outp)-v(outn)
   wrdata @TAG@.txt gain
+  setplot op1
+  print all > @TAG@_op.txt
 .endc
 } $via
     set pairs [amaf::bench::gain_db_pairs [file join [amaf::bench::workdir] $tag.txt]]
@@ -341,7 +449,9 @@ proc amaf::filter::trim {} {
     puts [format "trim result: Vcal %.4f V in code %d, cutoff %.4f MHz, %s after %d measurements" \
         [dict get $result vcal] [dict get $result segment] [expr {[dict get $result fc] / 1e6}] \
         [dict get $result status] [dict get $result calls]]
-    power_down
+    if {[amaf::bench::trim_conditions] ne {}} {
+        power_down
+    }
     return $result
 }
 
@@ -349,12 +459,13 @@ proc amaf::filter::trim {} {
 # Full-range AC, 100 kHz to 100 MHz, at the corner's supply and temperature with Vcal held.
 proc amaf::filter::response {tag vcal range} {
     run_whole $tag $vcal [amaf::bench::env SIGNOFF_VDD] {} $range {
+.options keepopinfo
 .control
-  op
-  print all > @TAG@_op.txt
   ac dec 100 1e5 1e8
   let gain = v(outp)-v(outn)
   wrdata @TAG@.txt gain
+  setplot op1
+  print all > @TAG@_op.txt
 .endc
 }
     return [list [file join [amaf::bench::workdir] $tag.txt] [code]]
@@ -374,12 +485,4 @@ proc amaf::filter::noise {tag vcal} {
 .endc
 }
     return [file join [amaf::bench::workdir] $tag.txt]
-}
-
-# Nodesets of a power-up at the corner with Vcal held, for benches that write their own decks.
-proc amaf::filter::power_up_nodesets {tag vcal range} {
-    power_down
-    set nodes [seed $tag $vcal {} $range]
-    code_of $nodes [amaf::bench::env SIGNOFF_VDD]
-    write_nodesets ${tag}_seed $nodes
 }

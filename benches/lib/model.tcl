@@ -28,37 +28,44 @@ proc amaf::model::fit {command args} {
 }
 
 # LADDER NODES IN THE WHOLE FILTER
-# Each node pair in turn takes 1 A of differential AC current, from the operating point that
-# the response left, and the five differential node voltages are written. The inverse of that
-# matrix holds every capacitance on the nodes at the corner: drawn cap_cmim, the cells' inputs
-# and outputs, the range switches on or off, the keepers and the wiring estimates (Cw lines).
+# One S-parameter analysis gives the open-circuit impedance matrix of the five differential node
+# pairs and of the video source, from one operating point. Ports 1 to 5 sit across the node
+# pairs at 1 Tohm, and port 6 is the video source itself, ahead of the fixture's 75 ohm. The
+# inverse of the node matrix at 5.495 MHz (the sweep's point nearest 5.5 MHz) holds every
+# capacitance on the nodes at the corner: drawn cap_cmim, the cells' inputs and outputs, the
+# range switches on or off, the keepers and the wiring estimates (Cw lines). The response is
+# Z(out, source) / Z(source, source), from 100 kHz to 100 MHz. Returns the response file, the
+# node fit and the code.
 proc amaf::model::node_runs {tag vcal range} {
     variable nodes
-    set sources {}
-    set vectors {}
+    set ports {}
+    set port 0
     foreach node $nodes {
         set p [expr {$node eq "out" ? "outp" : "xdut.xladder.${node}p"}]
         set n [expr {$node eq "out" ? "outn" : "xdut.xladder.${node}n"}]
-        append sources "Iy$node $n $p DC 0 AC 0\n"
-        lappend vectors "v($p)-v($n)"
+        append ports "Vy$node $p $n DC 0 portnum [incr port] z0 1e12\n"
     }
-    set control "$sources.control\n  op\n  print all > @TAG@_op.txt\n"
-    foreach node $nodes {
-        append control "  alter iy$node acmag=1\n"
-        append control "  ac lin 1 5.5e6 5.5e6\n"
-        set index 0
-        set names {}
-        foreach vector $vectors {
-            append control "  let y[incr index] = $vector\n"
-            lappend names y$index
+    set source [incr port]
+    set control "$ports.options keepopinfo\n.control\n"
+    append control "  sp dec 100 1e5 1e8\n"
+    append control "  let gain = Z_5_${source} / Z_${source}_${source}\n"
+    append control "  wrdata @TAG@.txt gain\n"
+    append control "  let node_f = real(frequency\[174\])\n"
+    foreach column {1 2 3 4 5} {
+        foreach row {1 2 3 4 5} {
+            append control "  let z$row$column = Z_${row}_${column}\[174\]\n"
         }
-        append control "  wrdata @TAG@_$node.txt $names\n"
-        append control "  alter iy$node acmag=0\n"
     }
-    append control ".endc\n"
-    amaf::filter::run_whole $tag $vcal [amaf::bench::env SIGNOFF_VDD] {} $range $control
-    set files [lmap node $nodes { file join [amaf::bench::workdir] ${tag}_$node.txt }]
-    fit nodes {*}$files
+    append control "  compose point values \$&node_f\n  setscale point\n"
+    foreach node $nodes column {1 2 3 4 5} {
+        append control "  wrdata @TAG@_$node.txt [lmap row {1 2 3 4 5} { string cat z $row $column }]\n"
+    }
+    append control "  setplot op1\n  print all > @TAG@_op.txt\n.endc\n"
+    amaf::filter::run_whole $tag $vcal [amaf::bench::env SIGNOFF_VDD] {} $range $control {} \
+        [list "Vsig sig tone DC {vref} AC 1" "Vsig sig tone DC {vref} portnum $source z0 1e-3"]
+    set directory [amaf::bench::workdir]
+    set files [lmap node $nodes { file join $directory ${tag}_$node.txt }]
+    list [file join $directory $tag.txt] [fit nodes {*}$files] [amaf::filter::code]
 }
 
 # EXTRACTED CELL
@@ -171,15 +178,13 @@ proc amaf::model::response {tag parameters vcal range} {
 # Vcal is held and not trimmed: model and transistors see the same code and fine level, so the
 # comparison holds at any Vcal. Node totals are taken in full range, with what half range adds.
 proc amaf::model::extract {vcal} {
-    lassign [amaf::filter::response full $vcal 0] full code
+    lassign [node_runs full $vcal 0] full caps(full) code
     set vfine [amaf::filter::vfine]
-    set caps(full) [node_runs nodes_full $vcal 0]
     amaf::filter::switch_range half $vcal 1
-    lassign [amaf::filter::response half $vcal 1] half half_code
+    lassign [node_runs half $vcal 1] half caps(half) half_code
     if {$half_code != $code} {
         error "half range holds code $half_code, full range code $code"
     }
-    set caps(half) [node_runs nodes_half $vcal 1]
     set cell [cell $code $vfine]
 
     set parameters [dict create \
