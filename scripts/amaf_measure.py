@@ -440,6 +440,27 @@ def edge_settling(time, value, edges, band, settle=1e-6):
     return excursion, recovery, results
 
 
+def powerup_settling(time, values, ramp_end, record_start, record_stop, band, average=1e-6):
+    """Time after the supply ramp until every record stays within `band` of its mean over
+    the last `average` seconds of the record window. The window must begin after that time.
+
+    Returns (latest settling time, [settling time per record]).
+    """
+    values = list(values)
+    if not values:
+        raise ValueError("no record to settle")
+    if not ramp_end < record_start <= record_stop - average:
+        raise ValueError(f"record window {record_start:g} to {record_stop:g} s does not follow "
+                         f"the ramp at {ramp_end:g} s with {average:g} s to average")
+    times = [settling(time, value, ramp_end, record_stop - average, record_stop, band)[1]
+             for value in values]
+    latest = worst(times)
+    if ramp_end + latest > record_start:
+        raise ValueError(f"settled {latest * 1e6:.4g} us after the ramp at {ramp_end:g} s, "
+                         f"after the record starts at {record_start:g} s")
+    return latest, times
+
+
 # CODE STEP
 
 def _sine_fit(time, value, f, start, stop):
@@ -610,6 +631,31 @@ def _command_code_step(args):
     return {"movement_mv": movement * 1e3, "steady_change_mv": change * 1e3, "settle_us": settle * 1e6}
 
 
+def _command_powerup(args):
+    count = _real_vector_count(args.file)
+    if args.common:
+        if count != 2:
+            raise ValueError(f"{args.file}: --common needs two vectors, found {count}")
+        time, (positive, negative) = read_real(args.file, 2)
+        values = [(positive + negative) / 2]
+    else:
+        time, values = read_real(args.file, count)
+    start, stop = args.record
+    latest, _ = powerup_settling(time, values, args.ramp_end, start, stop, args.band, args.average)
+    return {"settle_us": latest * 1e6}
+
+
+def _real_vector_count(path):
+    with open(path) as handle:
+        for line in handle:
+            tokens = line.split()
+            if tokens:
+                if len(tokens) % 2:
+                    raise ValueError(f"{path}: {len(tokens)} columns is not a set of real vectors")
+                return len(tokens) // 2
+    raise ValueError(f"{path}: empty file")
+
+
 def _parser():
     common = argparse.ArgumentParser(add_help=False)
     common.add_argument("--name", action="append", default=[], metavar="OLD=NEW",
@@ -685,6 +731,15 @@ def _parser():
     sub.add_argument("--edge", type=float, required=True)
     sub.add_argument("--diff", action="store_true")
     sub.set_defaults(run=_command_code_step)
+
+    sub = commands.add_parser("powerup", parents=[common], help="settling after a supply ramp")
+    sub.add_argument("file")
+    sub.add_argument("--ramp-end", type=float, required=True, help="time the supply reaches its level")
+    sub.add_argument("--record", type=float, nargs=2, required=True, metavar=("START", "STOP"))
+    sub.add_argument("--band", type=float, default=5e-3)
+    sub.add_argument("--average", type=float, default=1e-6, help="final value over the record's last stretch")
+    sub.add_argument("--common", action="store_true", help="two vectors, use their mean")
+    sub.set_defaults(run=_command_powerup)
     return parser
 
 
