@@ -276,3 +276,42 @@ rows are those of ``signoff/amaf.toml``, tests are under ``tests/``.
        function; the pole-zero fit keeps the pole in the left half-plane and stops at 30 MHz
        (``scripts/model_fit.py``).
      - ``tests/test_model_fit.py``; row model_fc; planted fault gm_cc_size on row model_gm_phase.
+   * - T1
+     - The main bench read its tones 11 to 15 us after a 1 us supply ramp, while the part was
+       still starting. At ss_cold the input amplifier's outputs sat at 0.01 V until about 12 us
+       and vcm rose from 1.498 to 1.592 V across the record, so start-up products at 6, 2, 3 and
+       4 MHz of -20 to -26 dBc set edge_db (0.444 dB) and reject_db (36.53 dB).
+     - high
+     - The power-up runs without signal to 20 us. The bench prints the time after the ramp until
+       the output common mode stays within 5 mV of its mean over the last 1 us, and fails if the
+       part has not settled by 19 us. The tones start from the power-up's last state, held as
+       initial conditions, and one period of 1 MHz is read 2 us later (``benches/main.tcl``,
+       helper ``powerup`` of ``scripts/amaf_measure.py``).
+     - Row main_settle (at most 18 us) with rows function, function_tt and edge (main bench) at
+       every corner; ``tests/test_powerup.py``. On commit 8699e12 the main bench at tt, ss_hot,
+       ss_cold and ff_cold gave settle_us of 11.64, 14.71, 14.56 and 8.95 us, edge_db of
+       0.0594, 0.0645, 0.0323 and 0.1561 dB and reject_db of 45.36, 56.77, 44.35 and 41.60 dB.
+   * - T2
+     - After a 1 us ramp the whole filter settles much later than the bias cores' currents. At
+       ss_cold the startup row's currents settle in 5.8 us, but the output common mode needs
+       about 15 us and the input amplifier stays near 0.01 V until about 12 us.
+     - medium
+     - None in the circuit yet. Transients at ss_cold with Vcal held at 1.625 V, of the whole
+       filter and of amaf_bias alone on the startup bench's loads, show nearly the same vcm
+       (0.49 and 0.45 V at 7 us, 1.50 and 1.49 V at 11 us, 1.592 V at 15 us, and within 5 mV
+       14.7 us after the ramp in the bias alone), so the pace is
+       set inside amaf_bias, where the startup row does not look. Until the vcm follower's pair
+       conducts (vcmr near 0.75 V, 7.5 us), vcm charges only through the 100 kohm start-up
+       resistor, and the reference current charges the 20 pF on vcm and the 2 pF on vcmr
+       together. vcmr then settles as a 385 kohm and 2 pF node with a time constant near
+       1.5 us. On copies of amaf_bias alone, vcm was within 5 mV 12.2 us after the ramp with
+       the 20 pF halved, 11.2 us with the 2 pF cut to 0.04 pF and 10.5 us with both, where vbg's
+       own tail (time constant near 1.7 us) takes over. The input amplifier's bias cascode has its gate on vcm, so the
+       amplifier starts only near 8 us, and its common-mode integrator then slews from 0 V for
+       about 3.5 us with both outputs near vss. A start-up current that charges the 20 pF until
+       the follower's pair conducts, less capacitance on vcmr, and a cascode gate for the input
+       amplifier taken from the bias core would each shorten the start. The 20 pF is also the
+       dominant pole of the vcm loop and the reservoir for the range switches' charge, so such a
+       change needs the stability and range benches again.
+     - Row main_settle (main bench) at every corner. The transients were run with ngspice
+       alone on decks built from the netlists of commit 84a3376 and are not committed.

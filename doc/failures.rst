@@ -308,3 +308,27 @@ moving at the stop (in pnpMPA device xqb1). With reltol 1e-4 and the 10 us step 
 passed 3.2 ms in 2 minutes; with reltol 1e-4 and a 1 us step the decks of tt, ss_hot and
 ss_cold were stopped unfinished after 65 minutes. The bench keeps reltol 1e-4 and the 10 us step, with which the
 corners of attempt 3 ran through.
+
+Main bench read a part still starting
+-------------------------------------
+
+The main bench recorded its three tones 11 to 15 us after a 1 us supply ramp. At ss_cold the
+part was still starting then: the input amplifier's outputs sat at 0.01 V until about 12 us and
+vcm rose from 1.498 to 1.592 V across the record. Products at 6, 2, 3 and 4 MHz of -20 to
+-26 dBc then set edge_db (0.444 dB) and reject_db (36.53 dB), while the filter's own AC ripple
+there is 0.157 dB. The bench now powers the part up without signal to 20 us and prints the time
+after the ramp until the output common mode stays within 5 mV of its mean over the last 1 us
+(row main_settle, at most 18 us). A part that has not settled by 19 us fails the bench. The tones
+then start from the last state of the power-up, and one period of 1 MHz is read after 2 us.
+
+Operating point moved the half-range bottom plates
+--------------------------------------------------
+
+The first hand-off from the power-up to the tone run gave the power-up's last node voltages to
+ngspice as nodesets. In full range the bottom plates of the grounded half-range capacitors
+(bC1, bL2, bC3, bL4 and bC5) are held only by their keepers, and 18 us after the ramp at tt they
+still sat near 1.59 V, while the operating point put them at vss. That changed the junction
+capacitance of the off switches on every ladder node: reject_db came out at 60.0 dB instead of
+45.3 dB and edge_db at 0.048 dB instead of 0.060 dB. The tone run now holds the power-up's node
+voltages as initial conditions, and its figures agree with one continuous run, tones started
+at 12 us, within 0.1 dB (reject_db) and 0.001 dB (edge_db).
