@@ -332,3 +332,17 @@ capacitance of the off switches on every ladder node: reject_db came out at 60.0
 45.3 dB and edge_db at 0.048 dB instead of 0.060 dB. The tone run now holds the power-up's node
 voltages as initial conditions, and its figures agree with one continuous run, tones started
 at 12 us, within 0.1 dB (reject_db) and 0.001 dB (edge_db).
+
+Main bench above its cost budget
+--------------------------------
+
+The main bench's power-up transient was to cost at most a quarter of the earlier bench's. Its
+decks of commit 8699e12 at tt, run with ngspice alone on one core of a shared 8-core machine,
+took 59.1 s (power-up to 20 us) and 34.3 s (tones) of CPU time, against 259.1 s for the earlier
+bench's single 15 us run at a 2 ns step without KLU, so about 36 % of it. The power-up alone
+sets a floor: probes of it at tt without signal took 2243 time points and 8233 Newton iterations
+to 19 us at a 50 ns step (54 s), and 57 s at a 20 ns step. With reltol 1e-3, or with trtol 20,
+the power-up stopped with "timestep too small" at vbn in amaf_bias. The tone run cannot take a
+coarser step: at 4 ns instead of 2 ns reject_db moved from 60.0 to 65.3 dB and edge_db from
+0.048 to 0.068 dB. This is not fixed. A shorter start of vcm (case T2) would shorten the
+power-up that the bench must wait for, but not the start-up events that cost most of it.
