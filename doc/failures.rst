@@ -342,7 +342,7 @@ took 59.1 s (power-up to 20 us) and 34.3 s (tones) of CPU time, against 259.1 s 
 bench's single 15 us run at a 2 ns step without KLU, so about 36 % of it. The power-up alone
 sets a floor: probes of it at tt without signal took 2243 time points and 8233 Newton iterations
 to 19 us at a 50 ns step (54 s), and 57 s at a 20 ns step. With reltol 1e-3, or with trtol 20,
-the power-up stopped with "timestep too small" at vbn in amaf_bias. The tone run cannot take a
-coarser step: at 4 ns instead of 2 ns reject_db moved from 60.0 to 65.3 dB and edge_db from
-0.048 to 0.068 dB. This is not fixed. A shorter start of vcm (case T2) would shorten the
+the power-up stopped with "timestep too small" in amaf_bias (at vbn, or in xqa). The tone run
+cannot take a coarser step: started from an operating point at tt, a 4 ns step instead of 2 ns
+moved reject_db from 60.0 to 65.3 dB and edge_db from 0.048 to 0.068 dB. This is not fixed. A shorter start of vcm (case T2) would shorten the
 power-up that the bench must wait for, but not the start-up events that cost most of it.
