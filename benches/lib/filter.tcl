@@ -408,7 +408,8 @@ proc amaf::filter::interpolate {pairs f} {
 }
 
 # TRIM CALLBACK
-# Gain in dB at the requested frequencies, at 3.3 V and 27 C. Each step prints one line.
+# Gain in dB at the requested frequencies, at 3.3 V and 27 C. Each step prints one line. The
+# sweep ends at 10^7.02 Hz, so that its points are those of the corner's sweep to 100 MHz.
 proc amaf::filter::trim_measure {vcal frequencies via} {
     variable calls
     incr calls
@@ -417,7 +418,7 @@ proc amaf::filter::trim_measure {vcal frequencies via} {
     run_whole $tag $vcal 3.3 [amaf::bench::trim_conditions] 0 {
 .options keepopinfo
 .control
-  ac dec 100 1e5 1.02e7
+  ac dec 100 1e5 1.0471285481e7
   let gain = v(outp)-v(outn)
   wrdata @TAG@.txt gain
   setplot op1
