@@ -11,27 +11,34 @@ import amaf_measure  # noqa: E402
 CODES = range(8)
 VFINE = ("1.5", "1.9", "2.3")
 LOAD = 5.06e-12
+LOW = 10.0
 BAND = 5.5e6
+TONE = 1e6
+
+
+def point(folder, code, vfine):
+    """Gm Rout, Gm, phase error and THD of one code and fine level."""
+    tag = f"{code:03b}_{vfine}"
+    freq, (response,) = amaf_measure.read_complex(os.path.join(folder, f"gm_ac_{tag}.txt"))
+    if abs(freq[0] / LOW - 1) > 1e-9 or abs(freq[-1] / BAND - 1) > 1e-9:
+        raise ValueError(f"gm_ac_{tag}.txt: sweep from {freq[0]:g} to {freq[-1]:g} Hz, "
+                         f"expected {LOW:g} to {BAND:g} Hz")
+    time, (vout,) = amaf_measure.read_real(os.path.join(folder, f"gm_tran_{tag}.txt"))
+
+    # 1 V differential drive, so each side carries Gm Rout and Gm/(w C) volts
+    low, band = response[0], response[-1]
+    return {"gain_rout": abs(low) / 2,
+            "gm": abs(band) * 2 * math.pi * BAND * LOAD / 2,
+            "phase": abs(90.0 + math.degrees(np.angle(band))),
+            "thd": amaf_measure.thd_pct(time, vout, TONE)}
 
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    thd = []
-    phase = []
-    gain_rout = []
-    gm = {}
-    for vfine in VFINE:
-        for code in CODES:
-            tag = f"{code}_{vfine}"
-            _, (low,) = amaf_measure.read_complex(os.path.join(folder, f"gm_low_{tag}.txt"))
-            _, (band,) = amaf_measure.read_complex(os.path.join(folder, f"gm_band_{tag}.txt"))
-            time, (vout,) = amaf_measure.read_real(os.path.join(folder, f"gm_tran_{tag}.txt"))
-
-            # 1 V differential drive, so each side carries Gm Rout and Gm/(w C) volts
-            gain_rout.append(abs(low[0]) / 2)
-            gm[(code, vfine)] = abs(band[0]) * 2 * math.pi * BAND * LOAD / 2
-            phase.append(abs(90.0 + math.degrees(np.angle(band[0]))))
-            thd.append(amaf_measure.thd_pct(time, vout, 1e6))
+    points = {(code, vfine): point(folder, code, vfine) for vfine in VFINE for code in CODES}
+    thd = [figures["thd"] for figures in points.values()]
+    phase = [figures["phase"] for figures in points.values()]
+    gain_rout = [figures["gain_rout"] for figures in points.values()]
 
     print(f"thd_pct = {amaf_measure.worst(thd, larger_is_worse=True):.6g}")
     print(f"phase_err_deg = {amaf_measure.worst(phase, larger_is_worse=True):.6g}")
@@ -39,7 +46,7 @@ def main():
     for vfine in VFINE:
         for code in CODES:
             name = f"gm_code{code}_vf{vfine.replace('.', 'p')}_uav"
-            print(f"{name} = {gm[(code, vfine)] * 1e6:.6g}")
+            print(f"{name} = {points[(code, vfine)]['gm'] * 1e6:.6g}")
     return 0
 
 
