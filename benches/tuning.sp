@@ -27,8 +27,11 @@ Cvf vfine 0 0.7p
 
 * SOURCES
 Vsup vdd 0 {vdd}
-* 20 us for the bias to start, then 0 to 3 V and back at 20 mV/us
-Vsweep sweep 0 PWL(0 0 20u 0 170u 3.0 320u 0)
+* 20 us for the bias to start, then 0 to 3 V and back at 20 mV/us. Vcal is held at each end of
+* its range on the way in, for 150 us at 0.502 V going up and for 15 us at 2.514 V coming down.
+* Through Rsweep that puts the pin up to 0.8 mV below 0.5 V and up to 2.7 mV above 2.5 V at
+* every passive corner, so the fine level range is taken slightly wide.
+Vsweep sweep 0 PWL(0 0 20u 0 45u 0.502 195u 0.502 320u 3.0 344u 2.514 359u 2.514 485u 0)
 Rsweep sweep vcal 1k
 * With the default abstol, and with steps above 0.1 us, the run stopped at falling comparator
 * edges with "timestep too small" reported in amaf_bias. With Gear's second order it still
@@ -36,15 +39,15 @@ Rsweep sweep vcal 1k
 .options method=gear reltol=1e-4 abstol=1e-13 maxord=1
 
 .control
-save vdd vcal c0 c1 c2 xtune.vhalf xtune.tap1 xtune.tap2 xtune.tap3 xtune.tap4 xtune.tap5 xtune.tap6 xtune.tap7 xtune.t1 xtune.t2 xtune.t3 xtune.t4 xtune.t5 xtune.t6 xtune.t7
-tran 0.5u 320u 20u 0.1u
+save vdd sweep vcal vfine c0 c1 c2 xtune.vhalf xtune.tap1 xtune.tap2 xtune.tap3 xtune.tap4 xtune.tap5 xtune.tap6 xtune.tap7 xtune.t1 xtune.t2 xtune.t3 xtune.t4 xtune.t5 xtune.t6 xtune.t7
+tran 0.5u 485u 20u 0.1u
 set complete = 0
 let finish = time[length(time) - 1]
-if finish gt 319.9u
+if finish gt 484.9u
   set complete = 1
 end
 let half = v(vdd)[0] / 2
-let down = time gt 170u
+let down = time gt 320u
 
 * TRANSITIONS
 * Vcal at each comparator's trip, against twice its own tap. The first sample past an edge lies
@@ -57,12 +60,49 @@ if $complete eq 1
     let tap = 2 * mean(v(xtune.tap$k))
     let rise_offset = 1000 * (rise - tap)
     let fall_offset = 1000 * (fall - tap)
+    let rise$k = rise
+    let fall$k = fall
     if rise lt 5
       echo "rise_offset_mv_$k = $&rise_offset"
     end
     if fall gt -5
       echo "fall_offset_mv_$k = $&fall_offset"
     end
+  end
+end
+
+* FINE LEVEL RANGE
+* Lowest and highest vfine over every Vcal from 0.5 to 2.5 V that lies at least 30 mV from each
+* trip point, the set that the trim can leave. Near zero residue the residue loop is slow: at
+* 0.5 V and tt, where vfine moves by about 0.2 V per mV of Vcal, it took 80 us to settle, and
+* the rising and falling sweeps differed by 0.55 V. The samples taken on the way into the range
+* therefore count only from the end of each hold, where vfine must have moved by less than 1 mV
+* over the last 10 us. Elsewhere the two sweeps differ by about 45 mV, far inside the range that
+* the ends set.
+if $complete eq 1
+  let index = vector(length(time))
+  let clear = (v(sweep) gt 0.5015) * (v(sweep) lt 2.5145)
+  let clear = clear * (time ge 195u) * ((time le 320u) + (time ge 359u))
+  foreach k 1 2 3 4 5 6 7
+    let clear = clear * (abs(v(vcal) - rise$k) ge 0.03) * (abs(v(vcal) - fall$k) ge 0.03)
+  end
+  set settled = 1
+  foreach hold 195u 359u
+    let last = v(vfine)[vecmax(index * (time le $hold))]
+    let before = v(vfine)[vecmax(index * (time le $hold - 10u))]
+    let drift = 1000 * abs(last - before)
+    echo "vfine drift over the last 10 us before $hold: $&drift mV"
+    if drift ge 1
+      set settled = 0
+    end
+  end
+  let vfine_low = vecmin(v(vfine) + 10 * (1 - clear))
+  let vfine_high = vecmax(v(vfine) - 10 * (1 - clear))
+  if $settled eq 1
+    echo "vfine_low_v = $&vfine_low"
+    echo "vfine_high_v = $&vfine_high"
+  else
+    echo "vfine not settled at the ends of the Vcal range"
   end
 end
 
