@@ -62,8 +62,11 @@ Rc2 c2s c2 1k
 .options method=gear reltol=1e-4
 
 .control
-* fine levels, the same as VFINE of the post script
-set levels = ( 1.5 1.9 2.3 )
+* Fine levels, the same as VFINE of the post script. The vfine range that the tuning bench finds
+* at every corner and crossing lies between the outer two (rows tuning_vfine_low and
+* tuning_vfine_high hold it there), and below about 0.9 V the triode is off and the cell no
+* longer changes. ngspice writes a level such as 1.0 as 1 in the file names.
+set levels = ( 0.8 1.7 2.6 )
 
 * GM AND PHASE
 * 10 Hz for Gm Rout, 5.5 MHz for Gm and the phase. ngspice returns only the first point of a

@@ -9,7 +9,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 import amaf_measure  # noqa: E402
 
 CODES = range(8)
-VFINE = ("1.5", "1.9", "2.3")
+VFINE = ("0.8", "1.7", "2.6")
 LOAD = 5.06e-12
 LOW = 10.0
 BAND = 5.5e6
