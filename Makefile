@@ -141,6 +141,16 @@ range-powerup: venv extracted model
 	  --out doc/range_powerup.rst --title "First range change after a power-up" \
 	  --intro "make range-powerup powered the whole filter up in full range from a 2 us supply ramp, with the input at vref and Vcal at 1.625 V, and switched to half range 5 ms later. plate_before_edge_mv is the highest bottom plate of the half-range capacitors C1, C3 and C5 just before the edge, cm_excursion_mv the largest deviation of the output common mode from its settled value after the edge, and cm_recovery_us the time until it stays within 5 mV (the definitions of rows range_cm_excursion and range_cm_recovery, whose limits are 50 mV and 2 us)."
 
+# Thirty samples, two simulations at a time
+.PHONY: gm-samples
+gm-samples: venv extracted model
+	rm -rf build/gm_samples && mkdir -p build/gm_samples
+	signoff sim signoff/amaf.toml gm --corner tt --samples 30 -j 2 --out build/gm_samples/run \
+	  > build/gm_samples/gm__tt.log 2>&1; true
+	$(RECORD) rows build/gm_samples/gm__tt.log --config signoff/amaf.toml --out doc/gm_samples.rst \
+	  --title "Transconductor under mismatch" \
+	  --intro "make gm-samples ran the gm bench with signoff sim at tt on the extracted amaf_gm, typical and with 30 mismatch samples (seeds 1 to 30). Every run measures the eight codes at each fine level of the bench: THD at 0.6 Vpp differential and 1 MHz with the outputs loaded by 1 kohm, the phase error of the integrator at 5.5 MHz with the L4 node's 5.06 pF on each output, and Gm Rout, each the worst over those points. A row with samples holds all 30, the others hold the typical run."
+
 # DATASHEET
 # Plots from a sign-off run's bench outputs (SIGNOFF_OUT) and the model's records; RUN names that run.
 RUN ?= the sign-off run in build/signoff/amaf
