@@ -276,3 +276,26 @@ rows are those of ``signoff/amaf.toml``, tests are under ``tests/``.
        function; the pole-zero fit keeps the pole in the left half-plane and stops at 30 MHz
        (``scripts/model_fit.py``).
      - ``tests/test_model_fit.py``; row model_fc; planted fault gm_cc_size on row model_gm_phase.
+   * - G1
+     - Sample 10 (seed 11) of a 30-sample gm run at tt stopped at the first step of two
+       transients with "timestep too small". Under KLU every operating point of the gm bench
+       failed and left the phase cell at a rail (phase_err_deg 24.7 and gm_rout 2.2e-7 at tt).
+     - high
+     - Numerical, in the bench. Every transient carried the phase cell's DC network (1 F and
+       1 GH), which no transient figure reads. The AC runs hold the phase cell alone, its DC loop
+       closed through a buffer and a low-pass, and the transients hold the THD cell alone
+       (``benches/gm.sp``).
+     - ``make gm-samples`` (record ``doc/gm_samples.rst``): all 30 samples ran, with THD 0.140 to
+       0.184 %, phase error 0.790 to 0.820 degree and Gm Rout 1021 to 1095. Rows
+       thd_gm_mismatch, phase_gm_mismatch and gm_rout_mismatch (8 samples), helper tests in
+       ``tests/test_gm_post.py``.
+   * - G2
+     - The gm bench measured vfine 1.5, 1.9 and 2.3 V only, while over the Vcal that the trim
+       can leave the residue loop sets vfine from 0.93 V (ff_cold) to 2.51 V (ss, 3.0 V, 70 C,
+       bcs passives).
+     - medium
+     - The tuning bench prints the lowest and highest vfine over that Vcal, with Vcal held at
+       each end of its range until vfine settles, and the gm bench runs at 0.8, 1.7 and 2.6 V.
+     - Rows tuning_vfine_low and tuning_vfine_high (tuning bench, every corner) hold the range
+       within 0.8 to 2.6 V. Rows thd_gm, phase_gm and gm_rout at the new levels, 0.133 to
+       0.205 %, 0.690 to 0.929 degree and 897 to 1143 at the four corners.

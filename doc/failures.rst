@@ -308,3 +308,89 @@ moving at the stop (in pnpMPA device xqb1). With reltol 1e-4 and the 10 us step 
 passed 3.2 ms in 2 minutes; with reltol 1e-4 and a 1 us step the decks of tt, ss_hot and
 ss_cold were stopped unfinished after 65 minutes. The bench keeps reltol 1e-4 and the 10 us step, with which the
 corners of attempt 3 ran through.
+
+gm bench stopped in a mismatch sample, and railed its phase cell under KLU
+--------------------------------------------------------------------------
+
+A 30-sample run of the gm bench at tt on commit c0f8477 measured 29 samples. Sample 10 (seed 11)
+stopped at the first step of two transients (vfine 1.9 V, codes 3 and 4) with "timestep too
+small" at xbias.vt and at an input device of the phase cell. That sample's deck, run alone with
+ngspice for those two points, stopped at 5.7 ps in the same way, from an operating point that
+looked normal (phase cell offset 11 mV, vcm 1.618 V, vbg 1.206 V). The stop went away when the
+transient left out the phase cell and its DC network, when that network's 1 F capacitors were
+1 mF or its 1 GH inductors 10 MH, and when the copy of vcm that drove the capacitors was a
+constant. It also went away with the THD cell left out, so it is numerical, and no circuit was
+changed. No transient figure reads the phase cell, yet every transient carried its network, and
+the 1 ms low-pass of the earlier note had only moved the stop to another sample.
+
+Under KLU (commit 84a3376) every operating point of the same deck failed and fell back to a
+transient one, which cannot move current through 1 GH. That left the phase cell at a rail (inputs
+at 0.13 V, outputs at 3.27 V), and the gm run at tt on that commit printed phase_err_deg 24.7 and
+gm_rout 2.2e-7, so rows phase_gm and gm_rout missed, in 394 s of CPU. With 0 V sources or 1 ohm
+in place of the inductors the operating point converged at once.
+
+The bench's AC runs now hold the phase cell alone. Each input takes its DC from the opposite
+output through a buffer and a 1e6 s low-pass and its AC from a source in series. The transients
+hold the THD cell alone. The seed-11 deck then ran every point under KLU and under Sparse with
+the same figures, and every one of 30 samples ran (``make gm-samples`` on commit 678aa2a,
+record ``doc/gm_samples.rst``, at the fine levels of the next note). With the codes set by ``alter`` instead of a reload for each point, a
+1.3 us transient and only the vectors that the post script reads saved, the bench at tt took
+27 s of CPU instead of 102 s on commit c0f8477, measured one after the other on the same
+machine, with the same figures at the old fine levels.
+
+gm bench fine levels inside the residue loop's range
+----------------------------------------------------
+
+The gm bench measured the transconductor at vfine 1.5, 1.9 and 2.3 V only, while the residue
+loop can leave vfine anywhere from 0.93 to 2.51 V over the Vcal that the trim can leave (at least
+30 mV from each trip point of the part, from 0.5 to 2.5 V). The tuning bench now prints that
+range at its corner. Its 20 mV/us sweep is too fast for the residue loop near zero residue, where
+the rising and falling sweeps differed by 0.55 V of vfine at Vcal 0.5 V, so the bench holds Vcal
+at each end of the range until vfine has settled. The range at each corner, from ``signoff sim``
+of the tuning bench (the four locked corners on commit 678aa2a, the six crossings of
+``signoff/offci/amaf_offci.toml`` on the deck of commit c19941b before its settling check was
+tightened):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Lowest vfine (V)
+     - Highest vfine (V)
+   * - tt
+     - 1.290
+     - 2.238
+   * - ss_hot
+     - 1.325
+     - 2.370
+   * - ss_cold
+     - 1.390
+     - 2.185
+   * - ff_cold
+     - 0.926
+     - 2.175
+   * - ss_cold_36
+     - 1.369
+     - 2.166
+   * - ff_hot_30
+     - 1.053
+     - 2.378
+   * - ss_hot_bcs
+     - 1.287
+     - 2.509
+   * - ff_hot_wcs
+     - 1.004
+     - 2.247
+   * - sf_hot
+     - 1.319
+     - 2.341
+   * - fs_hot
+     - 1.309
+     - 2.300
+
+The gm bench now runs at 0.8, 1.7 and 2.6 V. Below about 0.9 V the triode is off and the cell no
+longer changes (at tt every figure at 0.8 V equalled that at 0.9 V to four digits). The lowest
+level raised phase_gm at ss_hot from 0.882 to 0.929 degree (code 0), and the highest raised
+thd_gm at ss_cold from 0.189 to 0.205 % (code 7), in ``signoff sim`` runs of the gm bench on
+commits 45fe298 (old levels) and 678aa2a. Rows tuning_vfine_low and tuning_vfine_high hold the
+tuning bench's range inside the outer levels at every corner.
