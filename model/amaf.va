@@ -16,7 +16,8 @@ module amaf_va(vin, vref, vcal, range, outp, outn, vdd, vss);
     parameter real gm = 200e-6 from (0:inf);
     parameter real fz = 1e12 exclude 0;            // negative for a zero in the right half-plane
     parameter real fp = 1e12 from (0:inf);
-    parameter real a3 = 0.0;
+    parameter real a3 = 0.0;                        // per V2 of differential input
+    parameter real a5 = 0.0;                        // per V4
     parameter real go = 0.5e-6 from [0:inf);        // output conductance of one side
 
     // NODE CAPACITANCE, ONE SIDE, FULL RANGE
@@ -122,19 +123,21 @@ module amaf_va(vin, vref, vcal, range, outp, outn, vdd, vss);
         capl4 = cl4 + w * cl4_add;
 
         // CELL INPUTS
-        // differential input of each group of cells, less its cubic term
+        // differential input of each group of cells, less its third- and fifth-order terms.
+        // Keep the sum of powers: OpenVAF compiled v (1 - v^2 (a3 + a5 v^2)), in line or as an
+        // analog function, into a model whose AC gain at 1 MHz was 1 % off with a3 and a5 at 0.
         v0 = gain * V(vin, vref);
         v1 = 2.0 * V(n1);
         v2 = 2.0 * V(l2);
         v3 = 2.0 * V(n3);
         v4 = 2.0 * V(l4);
         v5 = 2.0 * V(out);
-        d0 = v0 - a3 * v0 * v0 * v0;
-        d1 = v1 - a3 * v1 * v1 * v1;
-        d2 = v2 - a3 * v2 * v2 * v2;
-        d3 = v3 - a3 * v3 * v3 * v3;
-        d4 = v4 - a3 * v4 * v4 * v4;
-        d5 = v5 - a3 * v5 * v5 * v5;
+        d0 = v0 - a3 * v0 * v0 * v0 - a5 * v0 * v0 * v0 * v0 * v0;
+        d1 = v1 - a3 * v1 * v1 * v1 - a5 * v1 * v1 * v1 * v1 * v1;
+        d2 = v2 - a3 * v2 * v2 * v2 - a5 * v2 * v2 * v2 * v2 * v2;
+        d3 = v3 - a3 * v3 * v3 * v3 - a5 * v3 * v3 * v3 * v3 * v3;
+        d4 = v4 - a3 * v4 * v4 * v4 - a5 * v4 * v4 * v4 * v4 * v4;
+        d5 = v5 - a3 * v5 * v5 * v5 - a5 * v5 * v5 * v5 * v5 * v5;
 
         // CELL POLE AND ZERO
         // (1 + s/wp) x = (1 + s/wz) d, written as a node equation scaled by gnorm

@@ -77,9 +77,9 @@ def excess_phase_deg(f, fz, fp):
 
 # LARGE SIGNAL
 
-def fit_cubic(vd, current, span=0.3):
-    """Third-order coefficient a3 of i = g (v - a3 v^3) over |v| <= span, with a fifth-order
-    term to take up the rest. Returns (g, a3)."""
+def fit_odd(vd, current, span=0.3):
+    """Odd-order coefficients of i = g (v - a3 v^3 - a5 v^5) over |v| <= span. The even terms
+    are fitted as well and dropped. Returns (g, a3, a5)."""
     vd = np.asarray(vd, dtype=float)
     current = np.asarray(current, dtype=float)
     if vd.ndim != 1 or vd.shape != current.shape:
@@ -91,10 +91,10 @@ def fit_cubic(vd, current, span=0.3):
         raise ValueError(f"the sweep does not cover -{span:g} to {span:g} V")
     v = vd[inside]
     matrix = np.column_stack([np.ones_like(v), v, v ** 2, v ** 3, v ** 4, v ** 5])
-    (_, c1, _, c3, _, _), *_ = np.linalg.lstsq(matrix, current[inside], rcond=None)
+    (_, c1, _, c3, _, c5), *_ = np.linalg.lstsq(matrix, current[inside], rcond=None)
     if c1 <= 0:
         raise ValueError("the current falls with the input: no positive transconductance")
-    return float(c1), float(-c3 / c1)
+    return float(c1), float(-c3 / c1), float(-c5 / c1)
 
 
 # NODE CAPACITANCE
@@ -156,7 +156,7 @@ def group_delay(freq, gain, f_ref=1e5, f_band=5e6):
     return at_ref, float(np.max(delay[inside]) - np.min(delay[inside]))
 
 
-# WORST OF TWO RANGES
+# WORST OF SEVERAL COMPARISONS
 
 def error_pct(model, reference):
     if not (math.isfinite(model) and math.isfinite(reference)) or model <= 0 or reference <= 0:
@@ -172,6 +172,21 @@ def worst_error(pairs):
     return max(errors)
 
 
+def signed_error_pct(model, reference):
+    if not (math.isfinite(model) and math.isfinite(reference)) or model <= 0 or reference <= 0:
+        raise ValueError(f"figures must be positive: model {model}, reference {reference}")
+    return (model / reference - 1) * 100
+
+
+def worst_signed_error(pairs):
+    """Error of largest magnitude over (model, reference) pairs, in percent, with its sign:
+    negative where the model reads low."""
+    errors = [signed_error_pct(model, reference) for model, reference in pairs]
+    if not errors:
+        raise ValueError("no figures to compare")
+    return max(errors, key=abs)
+
+
 # COMMAND LINE
 
 def _command_gm(args):
@@ -181,10 +196,10 @@ def _command_gm(args):
             "gm_phase_deg": excess_phase_deg(args.at, fz, fp)}
 
 
-def _command_cubic(args):
+def _command_odd(args):
     vd, (current,) = read_real(args.file)
-    g, a3 = fit_cubic(vd, current, args.span)
-    return {"gm_dc_us": g * 1e6, "a3_per_v2": a3}
+    g, a3, a5 = fit_odd(vd, current, args.span)
+    return {"gm_dc_us": g * 1e6, "a3_per_v2": a3, "a5_per_v4": a5}
 
 
 def _command_port(args):
@@ -224,12 +239,23 @@ def _command_delay(args):
     return {"delay_ns": delay * 1e9, "delay_spread_ns": spread * 1e9}
 
 
+def _pairs(values):
+    if len(values) % 2:
+        raise ValueError("model and reference figures must come in pairs")
+    return [(values[k], values[k + 1]) for k in range(0, len(values), 2)]
+
+
 def _command_error(args):
-    if len(args.pairs) % 2:
-        raise ValueError("model and reference cutoffs must come in pairs")
-    pairs = [(args.pairs[k], args.pairs[k + 1]) for k in range(0, len(args.pairs), 2)]
+    pairs = _pairs(args.pairs)
     figures = {f"error_{k + 1}_pct": error_pct(*pair) for k, pair in enumerate(pairs)}
     figures["fc_error_pct"] = worst_error(pairs)
+    return figures
+
+
+def _command_signed_error(args):
+    pairs = _pairs(args.pairs)
+    figures = {f"error_{k + 1}_pct": signed_error_pct(*pair) for k, pair in enumerate(pairs)}
+    figures["worst_error_pct"] = worst_signed_error(pairs)
     return figures
 
 
@@ -243,10 +269,10 @@ def _parser():
     sub.add_argument("--f-max", type=float, default=30e6, help="highest frequency fitted")
     sub.set_defaults(run=_command_gm)
 
-    sub = commands.add_parser("cubic", help="third-order coefficient of a DC transfer")
+    sub = commands.add_parser("odd", help="third- and fifth-order coefficients of a DC transfer")
     sub.add_argument("file")
     sub.add_argument("--span", type=float, default=0.3, help="differential volts each side of zero")
-    sub.set_defaults(run=_command_cubic)
+    sub.set_defaults(run=_command_odd)
 
     sub = commands.add_parser("port", help="conductance at the first point, capacitance at --at")
     sub.add_argument("file")
@@ -267,6 +293,10 @@ def _parser():
     sub = commands.add_parser("error", help="worst cutoff error over model and reference pairs")
     sub.add_argument("pairs", type=float, nargs="+", metavar="MODEL REFERENCE")
     sub.set_defaults(run=_command_error)
+
+    sub = commands.add_parser("signed-error", help="signed error of largest magnitude over pairs")
+    sub.add_argument("pairs", type=float, nargs="+", metavar="MODEL REFERENCE")
+    sub.set_defaults(run=_command_signed_error)
     return parser
 
 

@@ -98,38 +98,85 @@ def test_gm_command(tmp_path, capsys):
 
 # LARGE SIGNAL
 
-def test_cubic_known_answer():
-    v = np.linspace(-0.5, 0.5, 101)
-    g, a3 = f.fit_cubic(v, 2e-4 * (v - 0.02 * v ** 3 + 0.05 * v ** 5) + 1e-7)
-    assert g == pytest.approx(2e-4, rel=1e-6)
-    assert a3 == pytest.approx(0.02, rel=1e-4)
+SWEEP = np.linspace(-0.5, 0.5, 101)
 
 
-def test_cubic_keeps_the_sign():
-    v = np.linspace(-0.5, 0.5, 101)
-    _, a3 = f.fit_cubic(v, 2e-4 * (v + 0.02 * v ** 3))
-    assert a3 == pytest.approx(-0.02, rel=1e-4)
+def odd_cell(v, g=2e-4, a3=0.036, a5=0.04):
+    return g * (v - a3 * v ** 3 - a5 * v ** 5)
 
 
-def test_cubic_rejects_an_inverted_cell():
-    v = np.linspace(-0.5, 0.5, 101)
+def test_odd_known_answer():
+    g, a3, a5 = f.fit_odd(SWEEP, odd_cell(SWEEP) + 1e-7)
+    assert g == pytest.approx(2e-4, rel=1e-9)
+    assert a3 == pytest.approx(0.036, rel=1e-6)
+    assert a5 == pytest.approx(0.04, rel=1e-6)
+
+
+def test_odd_tells_a_doubled_fifth_order():
+    _, a3, a5 = f.fit_odd(SWEEP, odd_cell(SWEEP, a5=0.08))
+    assert a3 == pytest.approx(0.036, rel=1e-6)
+    assert a5 == pytest.approx(0.08, rel=1e-6)
+
+
+def test_odd_keeps_the_signs():
+    _, a3, a5 = f.fit_odd(SWEEP, odd_cell(SWEEP, a3=-0.02, a5=-0.05))
+    assert a3 == pytest.approx(-0.02, rel=1e-6)
+    assert a5 == pytest.approx(-0.05, rel=1e-6)
+
+
+def test_odd_leaves_the_even_terms_out():
+    current = odd_cell(SWEEP) + 2e-4 * (0.01 * SWEEP ** 2 + 0.03 * SWEEP ** 4)
+    _, a3, a5 = f.fit_odd(SWEEP, current)
+    assert a3 == pytest.approx(0.036, rel=1e-6)
+    assert a5 == pytest.approx(0.04, rel=1e-6)
+
+
+def test_odd_of_a_tanh_pair():
+    # tanh(v) = v - v^3/3 + 2 v^5/15 - ..., so over a small span a3 = 1/3 and a5 = -2/15
+    v = np.linspace(-0.05, 0.05, 101)
+    _, a3, a5 = f.fit_odd(v, np.tanh(v), span=0.05)
+    assert a3 == pytest.approx(1 / 3, rel=1e-3)
+    assert a5 == pytest.approx(-2 / 15, rel=2e-2)
+
+
+def test_odd_rejects_an_inverted_cell():
     with pytest.raises(ValueError, match="positive transconductance"):
-        f.fit_cubic(v, -2e-4 * v)
+        f.fit_odd(SWEEP, -odd_cell(SWEEP))
 
 
 @pytest.mark.parametrize("span", [(-0.5, 0.1), (0.0, 0.5), (-0.05, 0.05)])
-def test_cubic_rejects_a_short_sweep(span):
+def test_odd_rejects_a_short_sweep(span):
     v = np.linspace(*span, 51)
     with pytest.raises(ValueError, match="does not cover"):
-        f.fit_cubic(v, 2e-4 * v)
+        f.fit_odd(v, 2e-4 * v)
 
 
-def test_cubic_rejects_nan():
-    v = np.linspace(-0.5, 0.5, 101)
-    current = 2e-4 * v
-    current[50] = np.nan
+@pytest.mark.parametrize("case", ["nan", "shape"])
+def test_odd_rejects_garbled_sweeps(case):
+    current = odd_cell(SWEEP)
+    if case == "nan":
+        current[50] = np.nan
+    else:
+        current = current[:-1]
     with pytest.raises(ValueError):
-        f.fit_cubic(v, current)
+        f.fit_odd(SWEEP, current)
+
+
+def test_odd_command(tmp_path, capsys):
+    path = tmp_path / "dc.txt"
+    np.savetxt(path, np.column_stack([SWEEP, odd_cell(SWEEP)]), fmt="%.12e")
+    status, figures = run_cli(["odd", path], capsys)
+    assert status == 0
+    assert figures["gm_dc_us"] == pytest.approx(200, rel=1e-6)
+    assert figures["a3_per_v2"] == pytest.approx(0.036, rel=1e-5)
+    assert figures["a5_per_v4"] == pytest.approx(0.04, rel=1e-5)
+
+
+def test_odd_command_rejects_a_complex_file(tmp_path, capsys):
+    path = tmp_path / "dc.txt"
+    write_complex(path, SWEEP, [odd_cell(SWEEP) + 0j])
+    status, _ = run_cli(["odd", path], capsys)
+    assert status == 1
 
 
 # NODE CAPACITANCE
@@ -254,6 +301,47 @@ def test_error_needs_values():
         f.worst_error([])
 
 
+# SIGNED ERROR
+
+def test_signed_error_known_answer():
+    assert f.signed_error_pct(0.07, 0.1) == pytest.approx(-30.0)
+    assert f.signed_error_pct(0.13, 0.1) == pytest.approx(30.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_signed_error_picks_the_larger_magnitude_in_either_order(order):
+    pairs = [(0.08, 0.1), (0.165, 0.15)][::order]
+    assert f.worst_signed_error(pairs) == pytest.approx(-20.0)
+    pairs = [(0.09, 0.1), (0.18, 0.15)][::order]
+    assert f.worst_signed_error(pairs) == pytest.approx(20.0)
+
+
+@pytest.mark.parametrize("argv", [["signed-error", "0.08", "0.1", "0.165", "0.15"],
+                                  ["signed-error", "0.165", "0.15", "0.08", "0.1"]])
+def test_signed_error_command(argv, capsys):
+    status, figures = run_cli(argv, capsys)
+    assert status == 0
+    assert figures["worst_error_pct"] == pytest.approx(-20.0, rel=1e-5)
+    assert sorted([figures["error_1_pct"], figures["error_2_pct"]]) == pytest.approx([-20.0, 10.0], rel=1e-5)
+
+
+@pytest.mark.parametrize("argv", [["signed-error", "0.08", "0.1", "0.165"], ["signed-error", "0.08", "0"],
+                                  ["signed-error", "nan", "0.1"], ["signed-error", "-0.08", "0.1"]])
+def test_signed_error_command_rejects_bad_figures(argv, capsys):
+    status, _ = run_cli(argv, capsys)
+    assert status == 1
+
+
+def test_signed_error_command_rejects_a_word():
+    with pytest.raises(SystemExit):
+        f.main(["signed-error", "0.08", "x"])
+
+
+def test_signed_error_needs_values():
+    with pytest.raises(ValueError):
+        f.worst_signed_error([])
+
+
 # FILE INPUT
 
 def test_missing_file_fails(tmp_path, capsys):
@@ -274,7 +362,7 @@ def test_garbled_file_fails(tmp_path, capsys):
 def test_empty_file_fails(tmp_path, capsys):
     path = tmp_path / "dc.txt"
     path.write_text("")
-    status, _ = run_cli(["cubic", path], capsys)
+    status, _ = run_cli(["odd", path], capsys)
     assert status == 1
 
 

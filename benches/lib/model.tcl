@@ -116,7 +116,7 @@ proc amaf::model::cell {code vfine} {
 }
     set dir [amaf::bench::workdir]
     set result [fit gm [file join $dir cell_gm.txt]]
-    set result [dict merge $result [fit cubic [file join $dir cell_dc.txt]]]
+    set result [dict merge $result [fit odd [file join $dir cell_dc.txt]]]
     dict for {name value} [fit port [file join $dir cell_out.txt]] {
         dict set result out_$name $value
     }
@@ -187,6 +187,7 @@ proc amaf::model::extract {vcal} {
         fz [expr {[dict get $cell fz_mhz] * 1e6}] \
         fp [expr {[dict get $cell fp_mhz] * 1e6}] \
         a3 [dict get $cell a3_per_v2] \
+        a5 [dict get $cell a5_per_v4] \
         go [expr {max(0.0, [dict get $cell out_g_us] * 1e-6)}] \
         vcal_ref $vcal]
     foreach {name key} {c1 c_n1_pf cl2 c_l2_pf c3 c_n3_pf cl4 c_l4_pf c5 c_out_pf c2 c2_pf c4 c4_pf} {
