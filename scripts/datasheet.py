@@ -253,9 +253,13 @@ def plot_thd(records, out, run):
         curve = series(records, corner, r"thd_(\d+p\d+)vpp_pct")
         axes.plot(curve[:, 0], curve[:, 1], "o-", color=COLOURS[corner], markersize=3,
                   linewidth=1, label=corner)
+        # the transistor filter at 1 Vpp about vref, where the records hold it
+        transistor = records.get((corner, "thd_transistor_0v_pct"))
+        if transistor is not None:
+            axes.plot([1.0], [transistor], "x", color=COLOURS[corner], markersize=6)
     axes.set_xlabel("Input level (Vpp, 1 MHz)")
     axes.set_ylabel("Output THD (%)")
-    axes.set_title("THD of the model, full range, parameters from the extracted cell")
+    axes.set_title("THD about vref: model (lines), transistor filter at 1 Vpp (crosses)")
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=7)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
