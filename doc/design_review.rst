@@ -276,3 +276,26 @@ rows are those of ``signoff/amaf.toml``, tests are under ``tests/``.
        function; the pole-zero fit keeps the pole in the left half-plane and stops at 30 MHz
        (``scripts/model_fit.py``).
      - ``tests/test_model_fit.py``; row model_fc; planted fault gm_cc_size on row model_gm_phase.
+   * - M3
+     - The model's THD was optimistic against the trimmed transistor filter at tt, 1 Vpp at 1 MHz:
+       0.065 % about vref in the records of f751e3e against 0.099 %, and the filter's H2 grows
+       with the video level (0.154 % about vref + 0.15 V). The cells lacked their fifth-order
+       term, and the input amplifier's H2 is not in the model.
+     - medium
+     - The model's cells act on v - a3 v^3 - a5 v^5, with a5 fitted from the extracted cell's DC
+       sweep at the corner, which the model bench already ran, so no simulation is added. The
+       level-dependent H2 comes from these odd-order terms at the offset that the video level
+       puts on every ladder node (bench thd_levels, Verilog-A model, section Distortion against
+       the video level). The input amplifier's H2 stays out of the model, which reads about 20 %
+       low about vref at tt.
+     - ``tests/test_model_fit.py`` (fit_odd, worst_signed_error). ``make model-records`` (record
+       Model records): thd_error_0v_pct and thd_error_0p15v_pct within 30 % at tt, beside
+       dg_model_pct. Bench thd_levels of ``signoff/offci/amaf_offci.toml`` at tt.
+   * - M4
+     - The model records ran at Vcal 1.625 V, where the slow corners' cutoff is near 4.5 MHz, so
+       their group-delay spread (360 to 366 ns in full range) held the band edge.
+     - medium
+     - ``benches/model_records.tcl`` trims each part at 3.3 V and 27 C first and takes the
+       model's parameters at the trimmed Vcal.
+     - ``make model-records`` (record Model records): vcal_v, fc_trim_mhz, fc_transistor_full_mhz
+       and fc_model_full_mhz at every corner, with the group delay at the trimmed cutoff.

@@ -308,3 +308,26 @@ moving at the stop (in pnpMPA device xqb1). With reltol 1e-4 and the 10 us step 
 passed 3.2 ms in 2 minutes; with reltol 1e-4 and a 1 us step the decks of tt, ss_hot and
 ss_cold were stopped unfinished after 65 minutes. The bench keeps reltol 1e-4 and the 10 us step, with which the
 corners of attempt 3 ran through.
+
+Model THD optimistic about vref
+-------------------------------
+
+The model records of commit f751e3e gave 0.065 % THD at tt for 1 Vpp at 1 MHz about vref, where
+the trimmed transistor filter gave 0.099 %, and 0.154 % about vref + 0.15 V. The records ran
+about vref only, at the untrimmed Vcal, and with the cells' cubic alone. The model already makes
+the H2 that grows with the video level from its odd-order terms at the ladder's offset. What it
+lacked was the cell's fifth-order term, and it leaves out the input amplifier's H2 (-66.5 dBc at
+1 MHz), which is the filter's whole H2 about vref. The cells now carry a5, fitted with a3 from
+the same DC sweep, and the records compare the model with the transistor filter at both levels
+at the trimmed Vcal. The model still reads about 20 % low about vref at tt, because of the
+amplifier.
+
+Factored polynomial in the Verilog-A model
+------------------------------------------
+
+With the cells' polynomial factored as v (1 - v^2 (a3 + a5 v^2)) in all six cell inputs, the
+model compiled by OpenVAF had an AC gain 1 % high at 1 MHz and 3 % low at 3 MHz, with a3 and a5
+at zero, against a direct solution of the same state equations. The expanded sum of powers, and
+the factored form in up to three of the inputs, gave the right gain. Why is not known. The model
+keeps the sum of powers, and its gain was checked against the direct solution at vref and with
+the input held 0.3 V above it.
