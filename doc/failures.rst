@@ -432,3 +432,26 @@ level raised phase_gm at ss_hot from 0.882 to 0.929 degree (code 0), and the hig
 thd_gm at ss_cold from 0.189 to 0.205 % (code 7), in ``signoff sim`` runs of the gm bench on
 commits 45fe298 (old levels) and 678aa2a. Rows tuning_vfine_low and tuning_vfine_high hold the
 tuning bench's range inside the outer levels at every corner.
+
+Model THD optimistic about vref
+-------------------------------
+
+The model records of commit f751e3e gave 0.065 % THD at tt for 1 Vpp at 1 MHz about vref, where
+the trimmed transistor filter gave 0.099 %, and 0.154 % about vref + 0.15 V. The records ran
+about vref only, at the untrimmed Vcal, and with the cells' cubic alone. The model already makes
+the H2 that grows with the video level from its odd-order terms at the ladder's offset. What it
+lacked was the cell's fifth-order term, and it leaves out the input amplifier's H2 (-66.5 dBc at
+1 MHz), which is the filter's whole H2 about vref. The cells now carry a5, fitted with a3 from
+the same DC sweep, and the records compare the model with the transistor filter at both levels
+at the trimmed Vcal. The model still reads about 20 % low about vref at tt, because of the
+amplifier.
+
+Factored polynomial in the Verilog-A model
+------------------------------------------
+
+With the cells' polynomial factored as v (1 - v^2 (a3 + a5 v^2)) in all six cell inputs, the
+model compiled by OpenVAF had an AC gain 1 % high at 1 MHz and 3 % low at 3 MHz, with a3 and a5
+at zero, against a direct solution of the same state equations. The expanded sum of powers, and
+the factored form in up to three of the inputs, gave the right gain. Why is not known. The model
+keeps the sum of powers, and its gain was checked against the direct solution at vref and with
+the input held 0.3 V above it.
