@@ -264,9 +264,10 @@ rows are those of ``signoff/amaf.toml``, tests are under ``tests/``.
      - A model built from the drawn capacitors alone is about 5 % fast, because each capacitor
        is drawn at its element value less the cells', switches' and wiring's share of the node.
      - high
-     - The model bench drives each ladder node pair of the whole transistor filter in turn, in
-       both ranges, and takes every node's total from the inverse of that impedance matrix
-       (``benches/lib/model.tcl``). The floating C2 and C4 come back at their drawn values.
+     - The model bench takes the impedance matrix of the ladder's five node pairs in the whole
+       transistor filter from one S-parameter analysis in each range, and every node's total
+       from its inverse (``benches/lib/model.tcl``). The floating C2 and C4 come back at their
+       drawn values.
      - Row model_fc (model bench) at every corner.
    * - M2
      - OpenVAF compiles cross, timer, transition, idtmod and absdelay and gets them wrong, and a
@@ -361,3 +362,18 @@ rows are those of ``signoff/amaf.toml``, tests are under ``tests/``.
        model's parameters at the trimmed Vcal.
      - ``make model-records`` (record Model records): vcal_v, fc_trim_mhz, fc_transistor_full_mhz
        and fc_model_full_mhz at every corner, with the group delay at the trimmed cutoff.
+   * - H1
+     - Half range sat 2.4 % high: fc_full/fc_half was 1.955 at tt (5.884 and 3.010 MHz) and
+       fc_half 3.040 MHz at ff_cold, 0.6 % from its limit. The model bench's node totals at tt
+       showed why. Each half-range capacitor added its element value plus what its off switch
+       hung on the node, while the full-range totals sat 3 to 7 % above their element values
+       (C1 14.28 pF against 13.40 pF, L4 10.86 against 10.12 pF), and C2 and C4 sat on theirs.
+     - medium
+     - Every full-range capacitor is drawn at its element value less the node's measured
+       parasitics, and every half-range capacitor adds the node's whole total
+       (``circuits/amaf_ladder.spice``). The model bench at tt on commit bb294ed then gave full
+       totals within 0.05 % of the element values, half-range totals 2.000 to 2.0003 times
+       the full ones, and transistor cutoffs of 5.6994 and 2.8459 MHz at Vcal 1.625 V. The
+       untrimmed cutoff at tt rose from 5.465 to 5.699 MHz, nearer the trim's target.
+     - Rows fc_full, fc_half and their mismatch rows (filter bench), row model_fc. The filter
+       bench at tt gave 5.8911 and 2.9394 MHz (ratio 2.004) on commit 8e78749.

@@ -455,3 +455,42 @@ at zero, against a direct solution of the same state equations. The expanded sum
 the factored form in up to three of the inputs, gave the right gain. Why is not known. The model
 keeps the sum of powers, and its gain was checked against the direct solution at vref and with
 the input held 0.3 V above it.
+
+Whole-filter operating points at a quarter of the cost
+-------------------------------------------------------
+
+The whole-filter benches started every measurement from a transient: a 12 us power-up at each new
+supply, temperature or range (58 s of CPU with KLU at tt) and a Vcal move of about 3 us before
+each trim step (11 s). An operating point is unique wherever vhalf sits more than 20 mV from
+every tap, so there the benches now take it directly. Four attempts at that failed first, each
+in a deck of the filter bench at tt run with ngspice alone:
+
+- An operating point at Vcal 1.875 V (code 5) from the nodesets of the point at 1.625 V (code 4)
+  failed gmin and source stepping and the transient operating point after 67 s. With the
+  tuning interface's nodes left out of the nodesets it failed too, and with only the bias
+  core's nodes given it stopped with "timestep too small". From no nodesets at all it took
+  18 to 23 s of gmin stepping and landed on the transient's point (plates aside) within
+  0.1 mV. A code change is therefore a short transient, and a point of a code already visited
+  starts from that code's last point.
+- Every analysis of a deck takes its own operating point from the deck's nodesets. A deck that
+  took an AC response and five single-point AC runs from scratch went through gmin stepping six
+  times (3 minutes). A power-up from scratch now runs alone, unless its deck holds a single AC
+  analysis.
+- The half-range point from the full-range nodesets went into gmin stepping (36 s), because
+  the nodesets held the range drivers (ra, rng, rngb) at the old range. They now start at the
+  new range's logic levels, and the point takes 4.5 s.
+- The model's S-parameter deck, whose ports sit across the ladder's node pairs, failed gmin
+  stepping, source stepping and the transient operating point from scratch ("singular matrix"
+  in a degeneration resistor of xg9). Its power-up runs in a deck without the ports.
+
+The AC run of each step now keeps its own operating point (``.options keepopinfo``) instead of
+running one more, and scipy, which took a second of CPU to import, is loaded only by the two
+helpers that use it.
+
+KLU stopped the 10 ms supply ramp at ss_cold
+--------------------------------------------
+
+With ``klu`` in the sign-off options, ``make ramps`` on commit 84a3376 stopped the 10 ms ramp at
+ss_cold 1.95 ms into the run with "timestep too small" at xdut.xbias.vbn. The supply ramp decks
+now select Sparse again. Under Sparse the same ramp had run through at every corner on commit
+e3ebf4c, with the earlier ladder capacitors.
