@@ -376,4 +376,4 @@ rows are those of ``signoff/amaf.toml``, tests are under ``tests/``.
        the full ones, and transistor cutoffs of 5.6994 and 2.8459 MHz at Vcal 1.625 V. The
        untrimmed cutoff at tt rose from 5.465 to 5.699 MHz, nearer the trim's target.
      - Rows fc_full, fc_half and their mismatch rows (filter bench), row model_fc. The filter
-       bench at tt gave 5.8911 and 2.9394 MHz (ratio 2.004) on commit 8e78749.
+       bench at tt gave 5.8911 and 2.9394 MHz (ratio 2.004) on commit c621ea5.
