@@ -144,8 +144,13 @@ block's shortest bench at six corners outside the locked four), `make ramps` (wh
 start-up on supply ramps of 1 us, 1 ms and 10 ms), `make drift` (trimmed cutoff over 0 to 70 C
 at each process), `make second-caps` (full range with and without the half-range capacitors),
 `make code-step` (the output at a code step), `make range-powerup` (the first range change after
-a power-up) and `make model-records` (THD against input level, group delay and the cutoff
-against Vcal, on the Verilog-A model with its parameters taken at each corner).
+a power-up), `make gm-samples` (the gm bench with 30 mismatch samples at tt) and
+`make model-records` (THD against input level beside the transistor filter at two video
+levels, group delay and the cutoff against Vcal, on the Verilog-A model with its parameters
+taken at each corner's trimmed Vcal). The bench thd_levels of the same configuration, run by
+hand with `signoff sim`, gives the transistor filter's harmonics at every ladder node.
+`doc/verification_cost.rst` gives the CPU time of each whole-filter bench against the earlier
+benches.
 `make layout-plot` redraws the layout picture in `doc/`.
 
 ## Layout of the repository
