@@ -15,6 +15,9 @@ namespace eval amaf::filter {
     variable clearance 0.020
     # the same before the taps are known, from their nominal levels
     variable nominal_clearance 0.030
+    # cleared when an operating point from scratch fails to solve, as at ff: the rest of the
+    # run then powers up by transients
+    variable scratch 1
 }
 
 # OPERATING POINTS
@@ -306,64 +309,101 @@ proc amaf::filter::run_whole {tag vcal vdd override range control {via {}} {fixt
     variable codes
     variable current
     variable clearance
+    variable scratch
     set key [list [expr {double($vdd)}] $override $range]
     set last {}
     if {[dict exists $points $key] && ($current eq $key || $via eq {})} {
         set last [dict get $points $key]
     }
 
-    # A point taken as unique that its own taps do not confirm is made again by the transient.
+    # A point taken as unique that fails to solve, or that its own taps do not confirm, is made
+    # again by the transient.
     foreach direct {1 0} {
-        # settled empty: the code is checked against the point's taps
-        set settled {}
         if {$last ne {} && $via eq {} && abs([dict get $last vcal] - $vcal) < 1e-9} {
-            set nodes [dict get $last nodes]
-            set settled [dict get $last code]
+            set path stored
         } elseif {$last ne {} && $current eq $key} {
             lassign [taps [dict get $last nodes] [expr {$vcal / [dict get $last vcal]}]] least code
             set clear [expr {$direct && $least >= $clearance}]
-            if {$clear && [dict exists $codes $key $code]} {
-                set nodes [dict get $codes $key $code]
-            } else {
-                set nodes [move $tag [dict get $last vcal] $via $vcal [dict get $last nodes] \
-                    $override $range $clear]
-                set settled [code_of $nodes $vdd]
-            }
-        } elseif {$direct && $via eq {} && [nominal_clear $vcal]} {
-            set nodes [expr {[analyses $control] eq "ac" ? {} : [power_up $tag $vcal $override $range]}]
-        } elseif {$via eq {}} {
-            set nodes [seed $tag $vcal $override $range]
-            set settled [code_of $nodes $vdd]
+            set path [expr {$clear && [dict exists $codes $key $code] ? "code" : "move"}]
+        } elseif {$direct && $scratch && $via eq {} && [nominal_clear $vcal]} {
+            set path scratch
         } else {
-            set nodes [seed $tag [lindex $via 0] $override $range]
-            set nodes [move $tag [lindex $via 0] [lrange $via 1 end] $vcal $nodes $override $range]
-            set settled [code_of $nodes $vdd]
+            set path seed
         }
 
-        set body [amaf::bench::top $vcal $range [expr {$nodes eq {} ? {} : [write_nodesets $tag $nodes]}]]
-        set body [string map $fixture $body]
-        if {$nodes eq {}} {
-            append body "* Newton from scratch goes on to gmin stepping after the default 100 iterations.\n"
-            append body ".options itl1=100\n"
+        # settled empty: the code is checked against the point's taps
+        set settled {}
+        set failed [catch {
+            switch $path {
+                stored {
+                    set nodes [dict get $last nodes]
+                    set settled [dict get $last code]
+                }
+                code {
+                    set nodes [dict get $codes $key $code]
+                }
+                move {
+                    set nodes [move $tag [dict get $last vcal] $via $vcal [dict get $last nodes] \
+                        $override $range $clear]
+                    set settled [code_of $nodes $vdd]
+                }
+                scratch {
+                    set nodes [expr {[analyses $control] eq "ac" ? {} : [power_up $tag $vcal $override $range]}]
+                }
+                seed {
+                    if {$via eq {}} {
+                        set nodes [seed $tag $vcal $override $range]
+                    } else {
+                        set nodes [seed $tag [lindex $via 0] $override $range]
+                        set nodes [move $tag [lindex $via 0] [lrange $via 1 end] $vcal $nodes $override $range]
+                    }
+                    set settled [code_of $nodes $vdd]
+                }
+            }
+
+            set body [amaf::bench::top $vcal $range [expr {$nodes eq {} ? {} : [write_nodesets $tag $nodes]}]]
+            set body [string map $fixture $body]
+            if {$nodes eq {}} {
+                append body "* Newton from scratch goes on to gmin stepping after the default 100 iterations.\n"
+                append body ".options itl1=100\n"
+            }
+            append body [string map [list @TAG@ $tag] $control]
+            set log [amaf::bench::ngspice [amaf::bench::deck $tag $body $override]]
+            set nodes [read_operating_point [file join [amaf::bench::workdir] ${tag}_op.txt] xdut.]
+            set code [code_of $nodes $vdd]
+        } message options]
+        set direct_path [expr {$path in {code scratch}}]
+        if {$failed && !$direct_path} {
+            return -options $options $message
         }
-        append body [string map [list @TAG@ $tag] $control]
-        set log [amaf::bench::ngspice [amaf::bench::deck $tag $body $override]]
-        set nodes [read_operating_point [file join [amaf::bench::workdir] ${tag}_op.txt] xdut.]
-        set code [code_of $nodes $vdd]
-        if {$settled ne {}} {
+        if {!$failed && $settled ne {}} {
             if {$code != $settled} {
                 error "operating point at Vcal $vcal V holds code $code, the settled transient code $settled"
             }
             break
         }
-        lassign [taps $nodes] least expected
-        if {$least >= $clearance && $code == $expected} {
-            break
+        if {!$failed} {
+            lassign [taps $nodes] least expected
+            if {$least >= $clearance && $code == $expected} {
+                break
+            }
+            set message [format "vhalf %.1f mV from a tap, code %d against %d from the taps" \
+                [expr {$least * 1e3}] $code $expected]
         }
-        puts [format "operating point at Vcal %.4f V: vhalf %.1f mV from a tap, code %d against %d\
-            from the taps, so it is made again from a transient" $vcal [expr {$least * 1e3}] $code $expected]
-        file rename -force [file join [amaf::bench::workdir] ${tag}.log] \
-            [file join [amaf::bench::workdir] ${tag}_direct.log]
+        if {!$direct} {
+            error "operating point at Vcal $vcal V: $message"
+        }
+        if {$failed && $path eq "scratch"} {
+            set scratch 0
+        }
+        puts [format "operating point at Vcal %.4f V taken directly: %s, so it is made again from a\
+            transient" $vcal [lindex [split $message \n] 0]]
+        foreach suffix {{} _power_up} {
+            set log_path [file join [amaf::bench::workdir] ${tag}${suffix}.log]
+            if {[file exists $log_path]} {
+                file rename -force $log_path [file join [amaf::bench::workdir] ${tag}${suffix}_direct.log]
+            }
+        }
     }
     set current $key
     dict set points $key [dict create vcal $vcal code $code nodes $nodes]
