@@ -483,6 +483,15 @@ in a deck of the filter bench at tt run with ngspice alone:
   stepping, source stepping and the transient operating point from scratch ("singular matrix"
   in a degeneration resistor of xg9). Its power-up runs in a deck without the ports.
 
+- The first records made with direct points (``make crossings``, ``make drift`` and
+  ``make second-caps`` on commit 02bfd5a) lost runs at ff_cold, ff_hot_30, ff_hot_wcs, fs_hot
+  and, in the drift bench at 0 C, at tt: the operating point from scratch failed gmin stepping,
+  source stepping and the transient operating point (at ff even at 3.3 V and 27 C, whatever
+  itl1, gminfactor or gminsteps), and the bench stopped. A direct point that fails to solve is
+  now made again by the transient, and after one failure from scratch the rest of the run
+  powers up by transients. The filter bench at ff_cold then took 249 s of CPU against about
+  75 s where the direct points solve.
+
 The AC run of each step now keeps its own operating point (``.options keepopinfo``) instead of
 running one more, and scipy, which took a second of CPU to import, is loaded only by the two
 helpers that use it.
