@@ -18,6 +18,9 @@ set signal {SIN({vref} 0.15 1e6)}
 set body [amaf::bench::top $from 0 {} $supply $signal]
 set body [string map [list "Vcal calsrc 0 {vcal}" \
     "Vcal calsrc 0 PWL(0 $from $edge $from [expr {$edge + 0.1e-6}] $to)"] $body]
+# Sparse rather than KLU: under KLU the run at ff_cold stopped at 20.2 us with "timestep too
+# small" at xbias.vbn.
+append body ".options sparse\n"
 append body [string map [list @EDGE@ $edge @STOP@ $stop] {
 .control
   save v(outp) v(outn) v(xdut.c0) v(xdut.c1) v(xdut.c2) @CODE_NODES@

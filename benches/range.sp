@@ -25,7 +25,9 @@ Rcal calsrc vcal 1k
 * half range again from 24 us; the bandgap core still moves vcm by 10 mV at 12 us at ss_hot.
 Vrange rangesrc 0 PWL(0 0 2u {vdd} 20u {vdd} 20.005u 0 24u 0 24.005u {vdd})
 Rrange rangesrc range 1k
-.options method=gear reltol=1e-4
+* Sparse rather than KLU: under KLU the power-up at tt stopped 0.52 us in with "timestep too
+* small" at xbias.vbn.
+.options method=gear reltol=1e-4 sparse
 
 .control
 save outp outn

@@ -20,8 +20,12 @@ proc amaf::bench::figure {name value} {
 }
 
 # DECKS
-# The parents are included here because the netlist holds only the leaf cells.
+# The parents are included here because the netlist holds only the leaf cells. ngspice's
+# transient operating point is switched off (an optran step of 0): after failed gmin and source
+# stepping it ran for over 18 minutes in a model run at ss_cold, and the whole-filter benches make
+# such a point again by their own transients.
 proc amaf::bench::deck {name body {override {}}} {
+    set body [string map [list ".control\n" ".control\n  optran 1 1 1 0 1u 0\n"] $body]
     variable root
     set header [env SIGNOFF_HEADER]
     set netlist [env SIGNOFF_NETLIST]

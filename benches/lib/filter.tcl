@@ -18,6 +18,8 @@ namespace eval amaf::filter {
     # cleared when an operating point from scratch fails to solve, as at ff: the rest of the
     # run then powers up by transients
     variable scratch 1
+    # solver of the transients and measurements of the attempt under way
+    variable solver {}
 }
 
 # OPERATING POINTS
@@ -42,8 +44,9 @@ proc amaf::filter::analyses {control} {
 proc amaf::filter::power_up {tag vcal override range} {
     set body [amaf::bench::top $vcal $range]
     append body [string map [list @TAG@ $tag] {
-* Newton from scratch goes on to gmin stepping after the default 100 iterations.
-.options itl1=100
+* Newton from scratch goes on to gmin stepping after the default 100 iterations. Sparse solved
+* the point at ss_cold where KLU's gmin and source stepping failed.
+.options itl1=100 sparse
 .control
   op
   print all > @TAG@_power_up_op.txt
@@ -140,8 +143,9 @@ proc amaf::filter::switch_range {tag vcal to_range} {
 # and supply edges, at steps that depend on the ramp (a power-up at 20 ns in the nominal part
 # at tt), so a run that stops is run once more at 7 ns.
 proc amaf::filter::transient {name body override} {
+    variable solver
     foreach step {20n 7n} {
-        set deck [amaf::bench::deck $name [string map [list @STEP@ $step] $body] $override]
+        set deck [amaf::bench::deck $name "[string map [list @STEP@ $step] $body]$solver" $override]
         if {![catch {amaf::bench::ngspice $deck} message]} {
             return
         }
@@ -310,6 +314,7 @@ proc amaf::filter::run_whole {tag vcal vdd override range control {via {}} {fixt
     variable current
     variable clearance
     variable scratch
+    variable solver
     set key [list [expr {double($vdd)}] $override $range]
     set last {}
     if {[dict exists $points $key] && ($current eq $key || $via eq {})} {
@@ -317,8 +322,12 @@ proc amaf::filter::run_whole {tag vcal vdd override range control {via {}} {fixt
     }
 
     # A point taken as unique that fails to solve, or that its own taps do not confirm, is made
-    # again by the transient.
-    foreach direct {1 0} {
+    # again by the transient. A transient point whose operating point fails is made once more with
+    # every deck on Sparse: in one mismatch sample the operating point after a Vcal move failed
+    # gmin and source stepping under KLU.
+    foreach attempt {direct transient sparse} {
+        set direct [expr {$attempt eq "direct"}]
+        set solver [expr {$attempt eq "sparse" ? ".options sparse\n" : {}}]
         if {$last ne {} && $via eq {} && abs([dict get $last vcal] - $vcal) < 1e-9} {
             set path stored
         } elseif {$last ne {} && $current eq $key} {
@@ -348,7 +357,7 @@ proc amaf::filter::run_whole {tag vcal vdd override range control {via {}} {fixt
                     set settled [code_of $nodes $vdd]
                 }
                 scratch {
-                    set nodes [expr {[analyses $control] eq "ac" ? {} : [power_up $tag $vcal $override $range]}]
+                    set nodes [power_up $tag $vcal $override $range]
                 }
                 seed {
                     if {$via eq {}} {
@@ -361,23 +370,23 @@ proc amaf::filter::run_whole {tag vcal vdd override range control {via {}} {fixt
                 }
             }
 
-            set body [amaf::bench::top $vcal $range [expr {$nodes eq {} ? {} : [write_nodesets $tag $nodes]}]]
+            set body [amaf::bench::top $vcal $range [write_nodesets $tag $nodes]]
             set body [string map $fixture $body]
-            if {$nodes eq {}} {
-                append body "* Newton from scratch goes on to gmin stepping after the default 100 iterations.\n"
-                append body ".options itl1=100\n"
-            }
             append body [string map [list @TAG@ $tag] $control]
+            if {$solver ne {} && [string first ".options sparse" $control] < 0} {
+                append body $solver
+            }
             set log [amaf::bench::ngspice [amaf::bench::deck $tag $body $override]]
             set nodes [read_operating_point [file join [amaf::bench::workdir] ${tag}_op.txt] xdut.]
             set code [code_of $nodes $vdd]
         } message options]
-        set direct_path [expr {$path in {code scratch}}]
-        if {$failed && !$direct_path} {
+        if {$failed && ($attempt eq "sparse" || $path eq "stored")} {
+            set solver {}
             return -options $options $message
         }
         if {!$failed && $settled ne {}} {
             if {$code != $settled} {
+                set solver {}
                 error "operating point at Vcal $vcal V holds code $code, the settled transient code $settled"
             }
             break
@@ -390,21 +399,19 @@ proc amaf::filter::run_whole {tag vcal vdd override range control {via {}} {fixt
             set message [format "vhalf %.1f mV from a tap, code %d against %d from the taps" \
                 [expr {$least * 1e3}] $code $expected]
         }
-        if {!$direct} {
-            error "operating point at Vcal $vcal V: $message"
-        }
         if {$failed && $path eq "scratch"} {
             set scratch 0
         }
-        puts [format "operating point at Vcal %.4f V taken directly: %s, so it is made again from a\
-            transient" $vcal [lindex [split $message \n] 0]]
+        puts [format "operating point at Vcal %.4f V (%s): %s, so it is made again%s" $vcal $attempt \
+            [lindex [split $message \n] 0] [expr {$direct ? " from a transient" : " on Sparse"}]]
         foreach suffix {{} _power_up} {
             set log_path [file join [amaf::bench::workdir] ${tag}${suffix}.log]
             if {[file exists $log_path]} {
-                file rename -force $log_path [file join [amaf::bench::workdir] ${tag}${suffix}_direct.log]
+                file rename -force $log_path [file join [amaf::bench::workdir] ${tag}${suffix}_${attempt}.log]
             }
         }
     }
+    set solver {}
     set current $key
     dict set points $key [dict create vcal $vcal code $code nodes $nodes]
     dict set codes $key $code $nodes
