@@ -37,23 +37,31 @@ proc amaf::filter::analyses {control} {
     lmap {line name} [regexp -all -inline -line {^\s*(op|ac|sp|noise|tran|dc)\s} $control] { set name }
 }
 
-# Operating point from scratch, for a Vcal clear of every threshold. Every analysis of a deck
-# takes its own operating point from the nodesets, which from scratch means gmin stepping each
-# time, so a control of more than one analysis gets its start from this deck. So does an
-# S-parameter analysis, whose ports stopped gmin stepping and source stepping from scratch.
+# Operating point from scratch, for a Vcal clear of every threshold, in a deck of its own: every
+# analysis of a deck takes its own operating point from the nodesets, which from scratch means
+# gmin stepping each time, and the S-parameter ports stopped gmin and source stepping from
+# scratch. KLU solved the point at tt where Sparse failed, and Sparse at ss_cold where KLU
+# failed, so KLU goes first and Sparse second.
 proc amaf::filter::power_up {tag vcal override range} {
-    set body [amaf::bench::top $vcal $range]
-    append body [string map [list @TAG@ $tag] {
-* Newton from scratch goes on to gmin stepping after the default 100 iterations. Sparse solved
-* the point at ss_cold where KLU's gmin and source stepping failed.
-.options itl1=100 sparse
+    foreach solver {{} sparse} {
+        set body [amaf::bench::top $vcal $range]
+        append body [string map [list @TAG@ $tag @SOLVER@ $solver] {
+* Newton from scratch goes on to gmin stepping after the default 100 iterations.
+.options itl1=100 @SOLVER@
 .control
   op
   print all > @TAG@_power_up_op.txt
 .endc
 }]
-    amaf::bench::ngspice [amaf::bench::deck ${tag}_power_up $body $override]
-    read_operating_point [file join [amaf::bench::workdir] ${tag}_power_up_op.txt] xdut.
+        set deck [amaf::bench::deck ${tag}_power_up $body $override]
+        if {![catch {amaf::bench::ngspice $deck} message options]} {
+            return [read_operating_point [file join [amaf::bench::workdir] ${tag}_power_up_op.txt] xdut.]
+        }
+        if {$solver ne {}} {
+            return -options $options $message
+        }
+        file rename -force [file rootname $deck].log [file rootname $deck]_klu.log
+    }
 }
 
 # A power-up transient, for a Vcal near a threshold.
@@ -462,7 +470,7 @@ proc amaf::filter::trim_measure {vcal frequencies via} {
     incr calls
     set start [clock milliseconds]
     set tag trim_[format %03d $calls]
-    run_whole $tag $vcal 3.3 [amaf::bench::trim_conditions] 0 {
+    set control {
 .options keepopinfo
 .control
   ac dec 100 1e5 1.0471285481e7
@@ -471,7 +479,21 @@ proc amaf::filter::trim_measure {vcal frequencies via} {
   setplot op1
   print all > @TAG@_op.txt
 .endc
-} $via
+}
+    # A point that lands on a comparator's own trip has no operating point that Newton can
+    # reach: in two mismatch samples the probe 30 mV below the trimmed Vcal failed every attempt.
+    # Such a point is measured 2 mV further towards the point that Vcal came through, so that a
+    # probe of the clearance errs to the wider side.
+    if {[catch {run_whole $tag $vcal 3.3 [amaf::bench::trim_conditions] 0 $control $via} message options]} {
+        if {$via eq {}} {
+            return -options $options $message
+        }
+        set toward [expr {[lindex $via end] < $vcal ? -1 : 1}]
+        set shifted [expr {$vcal + 0.002 * $toward}]
+        puts [format "trim step %d: no operating point at Vcal %.4f V (%s), measured at %.4f V" \
+            $calls $vcal [lindex [split $message \n] 0] $shifted]
+        run_whole $tag $shifted 3.3 [amaf::bench::trim_conditions] 0 $control $via
+    }
     set pairs [amaf::bench::gain_db_pairs [file join [amaf::bench::workdir] $tag.txt]]
     set gains [lmap f $frequencies { interpolate $pairs $f }]
     set route [expr {$via eq {} ? "" : " from [join [lmap point $via { format %.4f $point }] {, }] V"}]
