@@ -492,6 +492,21 @@ in a deck of the filter bench at tt run with ngspice alone:
   powers up by transients. The filter bench at ff_cold then took 249 s of CPU against about
   75 s where the direct points solve.
 
+- The first clean-clone ``.ci/run`` with direct points (commit fd5cb08) failed three ways. The
+  model run at ss_cold went from a failed gmin and source stepping into ngspice's transient
+  operating point and had not ended after 20 minutes, so the bench timed out. In mismatch
+  sample 5 at tt, the trim's probe 30 mV below the trimmed Vcal (1.7723 V, reached from the
+  middle of the code below) had no operating point from the move's end, under KLU or Sparse,
+  and from the same deck with itl1 10000 or gminfactor 3. And the range bench at tt stopped
+  under KLU with "timestep too small" at xbias.vbn, as code_step did at ff_cold. The benches'
+  decks now switch ngspice's transient operating point off (``optran 1 1 1 0 1u 0``), so such
+  a point fails at once and the bench makes it again: from scratch on KLU and then on Sparse
+  (KLU solved tt where Sparse failed, Sparse solved the model's point at ss_cold in 16 s), then
+  by a transient, then by a transient on Sparse. A trim point that still has no operating point
+  sits on a comparator's own trip, where the state is not defined, and it is measured 2 mV
+  further towards the point that Vcal came through. The range and code-step transients run on
+  Sparse.
+
 The AC run of each step now keeps its own operating point (``.options keepopinfo``) instead of
 running one more, and scipy, which took a second of CPU to import, is loaded only by the two
 helpers that use it.

@@ -9,14 +9,17 @@ What changed
 ------------
 
 - ``klu`` is in the sign-off options. The noise run selects Sparse again, since ngspice runs no
-  noise analysis under KLU, and so do the supply ramp decks (see "KLU stopped the 10 ms supply
-  ramp at ss_cold" in ``doc/failures.rst``).
+  noise analysis under KLU, and so do the long whole-filter transients (supply ramps, range
+  edges and the code step), which stopped under KLU with "timestep too small" in amaf_bias
+  (``doc/failures.rst``).
 - A whole-filter operating point is taken directly wherever vhalf lies more than 20 mV from
   every comparator tap, where it is unique: from scratch at a power-up, and from the last point
   of the same code at the same conditions. A code change is a short transient first. Near a
   threshold, where the state depends on the way there, the power-up and Vcal move transients
   stay as they were. Every direct point is checked against its own taps and code, and one that
-  fails the check is made again by the transient (``benches/lib/filter.tcl``).
+  fails to solve or fails the check is made again by the transient (``benches/lib/filter.tcl``).
+  At the fast corners the operating point from scratch fails, so there the benches fall back
+  to the transients and cost more than at tt.
 - At a corner whose supply and temperature are the trim's (tt, and the mismatch samples), the
   trimmed part is measured without a second power-up, and the untrimmed cutoff is the trim's
   first step, Vcal 1.625 V from a power-up.
