@@ -502,10 +502,11 @@ in a deck of the filter bench at tt run with ngspice alone:
   decks now switch ngspice's transient operating point off (``optran 1 1 1 0 1u 0``), so such
   a point fails at once and the bench makes it again: from scratch on KLU and then on Sparse
   (KLU solved tt where Sparse failed, Sparse solved the model's point at ss_cold in 16 s), then
-  by a transient, then by a transient on Sparse. A trim point that still has no operating point
-  sits on a comparator's own trip, where the state is not defined, and it is measured 2 mV
-  further towards the point that Vcal came through. The range and code-step transients run on
-  Sparse.
+  by a transient, then by a transient on Sparse that holds the new Vcal for 40 us. The probe of
+  sample 5 sat just above the bottom of its segment, where the residue loop settles in tens of
+  us: vfine was still moving at the end of the 2 us hold, and from the end of a 38 us hold the
+  operating point solved in 6 s (vfine 0.827 V, code 5). The range and code-step transients
+  run on Sparse.
 
 The AC run of each step now keeps its own operating point (``.options keepopinfo``) instead of
 running one more, and scipy, which took a second of CPU to import, is loaded only by the two

@@ -18,8 +18,10 @@ namespace eval amaf::filter {
     # cleared when an operating point from scratch fails to solve, as at ff: the rest of the
     # run then powers up by transients
     variable scratch 1
-    # solver of the transients and measurements of the attempt under way
+    # solver of the transients and measurements of the attempt under way, and the time that
+    # its transients hold the new Vcal for (empty: their own)
     variable solver {}
+    variable hold {}
 }
 
 # OPERATING POINTS
@@ -66,10 +68,12 @@ proc amaf::filter::power_up {tag vcal override range} {
 
 # A power-up transient, for a Vcal near a threshold.
 proc amaf::filter::seed {tag vcal override range} {
+    variable hold
+    set stop [expr {$hold eq {} ? 12e-6 : $hold}]
     set body [amaf::bench::top $vcal $range {} {PWL(0 0 0.1u {vdd})}]
-    append body [string map [list @TAG@ $tag] {
+    append body [string map [list @TAG@ $tag @STOP@ $stop @FROM@ [expr {$stop - 0.2e-6}]] {
 .control
-  tran @STEP@ 12u 11.8u @STEP@
+  tran @STEP@ @STOP@ @FROM@ @STEP@
   set wr_singlescale
   set wr_vecnames
   wrdata @TAG@_seed_state.txt all
@@ -85,14 +89,18 @@ proc amaf::filter::seed {tag vcal override range} {
 # wanted from the transient and the operating point that follows settles the rest: Vcal then
 # ramps at 1 V/us and holds 0.2 us at each point and 0.5 us at the end.
 proc amaf::filter::move {tag from via vcal nodes override range {fast 0}} {
+    variable hold
     lassign [expr {$fast ? {1e6 0.05e-6 0.2e-6 0.5e-6} : {0.2e6 0.1e-6 0.5e-6 2e-6}}] rate shortest pause end
+    if {$hold ne {}} {
+        set end $hold
+    }
     set time 0.2e-6
     set pwl [list 0 $from $time $from]
     set level $from
-    foreach point [concat $via [list $vcal]] hold [concat [lrepeat [llength $via] $pause] $end] {
+    foreach point [concat $via [list $vcal]] wait [concat [lrepeat [llength $via] $pause] $end] {
         set time [expr {$time + max($shortest, abs($point - $level) / $rate)}]
         lappend pwl [format %.4g $time] $point
-        set time [expr {$time + $hold}]
+        set time [expr {$time + $wait}]
         lappend pwl [format %.4g $time] $point
         set level $point
     }
@@ -323,6 +331,7 @@ proc amaf::filter::run_whole {tag vcal vdd override range control {via {}} {fixt
     variable clearance
     variable scratch
     variable solver
+    variable hold
     set key [list [expr {double($vdd)}] $override $range]
     set last {}
     if {[dict exists $points $key] && ($current eq $key || $via eq {})} {
@@ -330,12 +339,14 @@ proc amaf::filter::run_whole {tag vcal vdd override range control {via {}} {fixt
     }
 
     # A point taken as unique that fails to solve, or that its own taps do not confirm, is made
-    # again by the transient. A transient point whose operating point fails is made once more with
-    # every deck on Sparse: in one mismatch sample the operating point after a Vcal move failed
-    # gmin and source stepping under KLU.
-    foreach attempt {direct transient sparse} {
+    # again by the transient. A transient point whose operating point fails is made once more on
+    # Sparse with Vcal held for 40 us: near the bottom of a segment the residue loop settles in
+    # tens of us, and in two mismatch samples the operating point from the end of a 2 us hold
+    # there failed under either solver, while from the end of a 38 us hold it solved at once.
+    foreach attempt {direct transient settled} {
         set direct [expr {$attempt eq "direct"}]
-        set solver [expr {$attempt eq "sparse" ? ".options sparse\n" : {}}]
+        set solver [expr {$attempt eq "settled" ? ".options sparse\n" : {}}]
+        set hold [expr {$attempt eq "settled" ? 40e-6 : {}}]
         if {$last ne {} && $via eq {} && abs([dict get $last vcal] - $vcal) < 1e-9} {
             set path stored
         } elseif {$last ne {} && $current eq $key} {
@@ -388,13 +399,15 @@ proc amaf::filter::run_whole {tag vcal vdd override range control {via {}} {fixt
             set nodes [read_operating_point [file join [amaf::bench::workdir] ${tag}_op.txt] xdut.]
             set code [code_of $nodes $vdd]
         } message options]
-        if {$failed && ($attempt eq "sparse" || $path eq "stored")} {
+        if {$failed && ($attempt eq "settled" || $path eq "stored")} {
             set solver {}
+            set hold {}
             return -options $options $message
         }
         if {!$failed && $settled ne {}} {
             if {$code != $settled} {
                 set solver {}
+                set hold {}
                 error "operating point at Vcal $vcal V holds code $code, the settled transient code $settled"
             }
             break
@@ -411,7 +424,7 @@ proc amaf::filter::run_whole {tag vcal vdd override range control {via {}} {fixt
             set scratch 0
         }
         puts [format "operating point at Vcal %.4f V (%s): %s, so it is made again%s" $vcal $attempt \
-            [lindex [split $message \n] 0] [expr {$direct ? " from a transient" : " on Sparse"}]]
+            [lindex [split $message \n] 0] [expr {$direct ? " from a transient" : " from a longer one on Sparse"}]]
         foreach suffix {{} _power_up} {
             set log_path [file join [amaf::bench::workdir] ${tag}${suffix}.log]
             if {[file exists $log_path]} {
@@ -420,6 +433,7 @@ proc amaf::filter::run_whole {tag vcal vdd override range control {via {}} {fixt
         }
     }
     set solver {}
+    set hold {}
     set current $key
     dict set points $key [dict create vcal $vcal code $code nodes $nodes]
     dict set codes $key $code $nodes
@@ -480,20 +494,7 @@ proc amaf::filter::trim_measure {vcal frequencies via} {
   print all > @TAG@_op.txt
 .endc
 }
-    # A point that lands on a comparator's own trip has no operating point that Newton can
-    # reach: in two mismatch samples the probe 30 mV below the trimmed Vcal failed every attempt.
-    # Such a point is measured 2 mV further towards the point that Vcal came through, so that a
-    # probe of the clearance errs to the wider side.
-    if {[catch {run_whole $tag $vcal 3.3 [amaf::bench::trim_conditions] 0 $control $via} message options]} {
-        if {$via eq {}} {
-            return -options $options $message
-        }
-        set toward [expr {[lindex $via end] < $vcal ? -1 : 1}]
-        set shifted [expr {$vcal + 0.002 * $toward}]
-        puts [format "trim step %d: no operating point at Vcal %.4f V (%s), measured at %.4f V" \
-            $calls $vcal [lindex [split $message \n] 0] $shifted]
-        run_whole $tag $shifted 3.3 [amaf::bench::trim_conditions] 0 $control $via
-    }
+    run_whole $tag $vcal 3.3 [amaf::bench::trim_conditions] 0 $control $via
     set pairs [amaf::bench::gain_db_pairs [file join [amaf::bench::workdir] $tag.txt]]
     set gains [lmap f $frequencies { interpolate $pairs $f }]
     set route [expr {$via eq {} ? "" : " from [join [lmap point $via { format %.4f $point }] {, }] V"}]
