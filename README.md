@@ -30,81 +30,87 @@ triode devices.
 
 ## Results
 
-Every figure below comes from the run of `.ci/run` on a clean clone of commit f751e3e on
-2026-12-23, with an empty HOME. Its `signoff run signoff/amaf.toml` and its
-`signoff run signoff/amaf_gm.toml` both ended SIGNOFF PASS. The run took 1215 s of wall time
-and 8062 s (134 minutes) of CPU time on 8 cores. The table was made from that run's
-`spec/values.csv` by `scripts/results_table.py`.
-A second clean-clone run of `.ci/run`, on commit 1a240d0 (review mends to docs, pending and the
-Makefile's layout Python), gave the same `spec/values.csv` line for line, ended SIGNOFF PASS on
-both configurations and took 1275 s of wall time and 8243 s of CPU time.
-A third, on commit 03515cc (the start-up ramp bench and record, the record generator), gave the
-same table again and SIGNOFF PASS on both configurations, but took 1931 s of wall time and
-12834 s (213 minutes) of CPU time on 8 cores, over the 30 minutes and 180 CPU-minutes aimed
-at. Between 1a240d0 and 03515cc no circuit, bench or configuration that `signoff run` uses
-changed (`make test` gained five tests of the record generator); why the same work took longer
-in that run is not known.
+Every figure below comes from the run of `.ci/run` on a clean clone of commit 75174d1 on
+2026-12-24, with an empty HOME. Its `signoff run signoff/amaf.toml` and its
+`signoff run signoff/amaf_gm.toml` both ended SIGNOFF PASS, and all five planted faults were
+caught. The run took 1525 s of wall time and 8176 s (136 minutes) of CPU time on 8 cores, with
+one or two long supply-ramp records running beside it. The table was made from that run's
+`spec/values.csv` by `scripts/results_table.py`. `doc/verification_cost.rst` compares the cost
+of each whole-filter bench with the earlier benches, run side by side.
 
 amaf_gm is drawn, so every transistor figure of the table is simulated with its extraction
 (Magic's netlist with the fingers merged by `scripts/merge_fingers.py`), in the ladder and in
 the gm bench alike. The other blocks are simulated from their schematics. model_fc and
 model_gm_phase compare the Verilog-A model with the transistor filter at a fixed Vcal of
 1.625 V. The filter, main and dgdp benches trim each part at 3.3 V and 27 C and then measure at
-the corner with Vcal held. logic_bench and logic_reset come from the RTL in Icarus, and the
-flow rows from the routed encoder.
+the corner with Vcal held. The main bench reads its tones only after the output common mode
+has settled (main_settle). logic_bench and logic_reset come from the RTL in Icarus, and the flow
+rows from the routed encoder. The gm bench measures every code at vfine 0.8, 1.7 and 2.6 V,
+which span the residue loop's range that the tuning bench prints (tuning_vfine_low and
+tuning_vfine_high).
 
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | tt, mismatch samples |
 |---|---|---|---|---|---|---|---|
-| ripple | <= 0.5 | dB | 0.1884 | 0.1574 | 0.1569 | 0.253 |  |
-| ripple_tight | <= 0.25 (stretch) | dB | 0.1884 | 0.1574 | 0.1569 | 0.253 |  |
-| atten | >= 35 | dB | 42.94 | 42.81 | 42.81 | 43.1 |  |
-| fc_full | >= 5.6448, <= 6.1152 | MHz | 5.884 | 5.812 | 5.939 | 5.904 |  |
-| fc_half | >= 2.8224, <= 3.0576 | MHz | 3.01 | 2.957 | 3.021 | 3.04 |  |
-| fc_untrimmed | reported (stretch) | MHz | 5.465 | 4.503 | 4.594 | 6.725 |  |
-| snr | >= 50 | dB | 59.42 | 59.93 | 61.03 | 58.53 |  |
-| ripple_mismatch | <= 0.5 | dB |  |  |  |  | 0.182 to 0.2354 |
-| atten_mismatch | >= 35 | dB |  |  |  |  | 42.64 to 43.19 |
-| fc_full_mismatch | >= 5.6448, <= 6.1152 | MHz |  |  |  |  | 5.878 to 5.886 |
-| fc_half_mismatch | >= 2.8224, <= 3.0576 | MHz |  |  |  |  | 3.006 to 3.013 |
-| thd_gm | <= 0.3 | % | 0.1448 | 0.1243 | 0.1889 | 0.1477 |  |
-| thd_gm_mismatch | <= 0.3 | % |  |  |  |  | 0.1334 to 0.1724 |
-| phase_gm | <= 1.0 | deg | 0.782 | 0.8821 | 0.8801 | 0.6862 |  |
-| power | <= 40 | mW | 31.02 |  |  |  |  |
-| dg | <= 0.5 (stretch) | % | 1.042 |  |  |  |  |
-| dp | <= 0.5 (stretch) | deg | 0.6948 |  |  |  |  |
-| function_tt | >= 35 | dB | 44.74 |  |  |  |  |
-| function | >= 35 | dB | 44.74 | 39.09 | 36.53 | 41.55 |  |
+| ripple | <= 0.5 | dB | 0.1893 | 0.1712 | 0.1706 | 0.2724 |  |
+| ripple_tight | <= 0.25 (stretch) | dB | 0.1893 | 0.1712 | 0.1706 | 0.2724 |  |
+| atten | >= 35 | dB | 42.42 | 42.3 | 42.28 | 42.62 |  |
+| fc_full | >= 5.6448, <= 6.1152 | MHz | 5.891 | 5.815 | 5.942 | 5.909 |  |
+| fc_half | >= 2.8224, <= 3.0576 | MHz | 2.939 | 2.885 | 2.948 | 2.971 |  |
+| fc_untrimmed | reported (stretch) | MHz | 5.699 | 4.699 | 4.795 | 7.01 |  |
+| snr | >= 50 | dB | 59.07 | 59.57 | 60.67 | 58.19 |  |
+| ripple_mismatch | <= 0.5 | dB |  |  |  |  | 0.165 to 0.208 |
+| atten_mismatch | >= 35 | dB |  |  |  |  | 42.1 to 42.53 |
+| fc_full_mismatch | >= 5.6448, <= 6.1152 | MHz |  |  |  |  | 5.886 to 5.893 |
+| fc_half_mismatch | >= 2.8224, <= 3.0576 | MHz |  |  |  |  | 2.934 to 2.941 |
+| thd_gm | <= 0.3 | % | 0.1559 | 0.1326 | 0.2051 | 0.1611 |  |
+| thd_gm_mismatch | <= 0.3 | % |  |  |  |  | 0.1442 to 0.1843 |
+| phase_gm | <= 1.0 | deg | 0.803 | 0.9292 | 0.9111 | 0.6901 |  |
+| power | <= 40 | mW | 30.98 |  |  |  |  |
+| dg | <= 0.5 (stretch) | % | 1.026 |  |  |  |  |
+| dp | <= 0.5 (stretch) | deg | 0.7338 |  |  |  |  |
+| function_tt | >= 35 | dB | 45.12 |  |  |  |  |
+| function | >= 35 | dB | 45.12 | 56.3 | 44.18 | 41.41 |  |
 | pm_inamp | >= 60 | deg | 82.78 | 88.09 | 85.13 | 77.35 |  |
 | pm_inamp_cm | >= 45 | deg | 56.23 | 58.46 | 58.42 | 53.65 |  |
 | pm_ladder_cm | >= 45 | deg | 78.89 | 80.19 | 80.2 | 77.34 |  |
 | pm_residue | >= 45 | deg | 84.61 | 85.78 | 84.55 | 83.44 |  |
 | startup | <= 20 | us | 4.31 | 6.674 | 5.802 | 2.33 |  |
-| model_fc | <= 2 | % | 0.1229 | 0.1606 | 0.1535 | 0.1769 |  |
+| model_fc | <= 2 | % | 0.123 | 0.1498 | 0.2015 | 0.2074 |  |
 | logic_bench | <= 0 |  | 0 |  |  |  |  |
 | logic_reset | <= 0 |  | 0 |  |  |  |  |
 | flow_route | <= 0 |  | 0 |  |  |  |  |
 | flow_slack_slow | >= 0 | ns | 0.2726 |  |  |  |  |
 | flow_slack_fast | >= 0 | ns | 0.1111 |  |  |  |  |
-| edge | <= 0.5 | dB | 0.0388 | 0.0328 | 0.444 | 0.1243 |  |
+| edge | <= 0.5 | dB | 0.0599 | 0.0637 | 0.0318 | 0.1562 |  |
+| main_settle | <= 18 | us | 11.64 | 14.71 | 14.56 | 8.949 |  |
 | tuning_codes | <= 0 |  | 0 | 0 | 0 | 0 |  |
 | pm_vbg | >= 45 | deg | 66.73 | 68.64 | 66.86 | 65.04 |  |
 | pm_ctat | >= 45 | deg | 81.62 | 83.65 | 80.56 | 80.37 |  |
 | pm_vcm | >= 45 | deg | 116 | 116.8 | 116.5 | 115.2 |  |
-| gm_rout | >= 400 |  | 1065 | 912.1 | 1156 | 1067 |  |
-| range_cm_excursion | <= 50 | mV | 17.58 | 13.43 | 13.87 | 22.37 |  |
-| range_cm_recovery | <= 2 | us | 0.5051 | 0.3004 | 0.3189 | 0.6514 |  |
+| gm_rout | >= 400 |  | 1057 | 896.7 | 1143 | 1062 |  |
+| gm_rout_mismatch | >= 400 |  |  |  |  |  | 1042 to 1095 |
+| phase_gm_mismatch | <= 1.0 | deg |  |  |  |  | 0.7922 to 0.8074 |
+| tuning_vfine_low | >= 0.8 | V | 1.29 | 1.325 | 1.39 | 0.9258 |  |
+| tuning_vfine_high | <= 2.6 | V | 2.238 | 2.37 | 2.185 | 2.175 |  |
+| range_cm_excursion | <= 50 | mV | 17.85 | 13.67 | 14.12 | 22.77 |  |
+| range_cm_recovery | <= 2 | us | 0.5038 | 0.2985 | 0.3174 | 0.6511 |  |
 | model_gm_phase | >= -0.15, <= 0.15 | deg | -0.01483 | 0.01753 | -0.0007375 | -0.03185 |  |
 
 The drawn transconductor's own configuration gives phase_gm on Magic's extraction alone of 0.755,
-0.853, 0.853 and 0.661 degree at tt, ss_hot, ss_cold and ff_cold (limit 1.0 degree), with zero DRC errors, an LVS match and its planted
-layout fault caught. All five planted faults of signoff/amaf.toml and signoff/amaf_gm.toml were
-caught.
+0.853, 0.853 and 0.661 degree at tt, ss_hot, ss_cold and ff_cold (limit 1.0 degree), with zero
+DRC errors, an LVS match and its planted layout fault caught.
 
-Not met, each with its reason on `signoff/pending`: the stretch rows ripple_tight (0.253 dB at
-ff_cold), dg (1.04 %) and dp (0.69 degree). On a 10 ms supply ramp the whole filter comes up at
-code 4 at every corner, but the output common mode after that ramp has no valid figure yet
-(`doc/startup_ramps.rst`), and signoff's own logic check does not apply to this configuration (a
-'tool:' row).
+Against the runs of commit f751e3e, the half-range capacitors now double every node total, so
+fc_full/fc_half is 2.004 at tt (1.955 before) and fc_half lies within 2 % of 2.94 MHz at every
+corner. The full-range capacitors sit on their element values, which moves the untrimmed cutoff
+at tt from 5.465 to 5.699 MHz. The main bench's figures at ss_hot and ss_cold changed because
+they now describe the settled part, and the gm figures because the bench covers a wider range
+of fine levels.
+
+Not met, each with its reason on `signoff/pending`: the stretch rows ripple_tight (0.272 dB at
+ff_cold), dg (1.03 %) and dp (0.73 degree), and signoff's own logic check, which does not apply
+to this configuration (a 'tool:' row). The main bench costs 30 % of the earlier bench's CPU time
+at tt, against the quarter aimed at (`doc/verification_cost.rst`).
 The datasheet is `doc/datasheet.rst`.
 
 ## Pins
