@@ -21,45 +21,6 @@ set record_start 2e-6
 set record_stop 3e-6
 set band 5e-3
 
-# Node voltages of the part and its pins in a wrdata file written with a single scale and vector
-# names, at its last time point. Device-internal nodes, branch currents and source nodes are left
-# out.
-proc last_state {path} {
-    if {![file exists $path]} {
-        error "missing power-up state $path"
-    }
-    set handle [open $path]
-    set names {}
-    set last {}
-    while {[gets $handle line] >= 0} {
-        if {[string trim $line] eq ""} continue
-        if {$names eq {}} {
-            set names $line
-            continue
-        }
-        set last $line
-    }
-    close $handle
-    if {$last eq {} || [llength $last] != [llength $names]} {
-        error "unparsed power-up state in $path"
-    }
-    set nodes {}
-    foreach name $names value $last {
-        if {![string is double -strict $value]} {
-            error "unparsed value $value in $path"
-        }
-        regexp {^v\((.*)\)$} $name -> name
-        if {([string match xdut.* $name] || $name in {outp outn vin vref vcal range})
-                && [string first # $name] < 0} {
-            dict set nodes $name $value
-        }
-    }
-    if {[dict size $nodes] < 20} {
-        error "power-up state $path holds only [dict size $nodes] nodes"
-    }
-    return $nodes
-}
-
 # TRIM
 set trim [amaf::filter::trim]
 set vcal [dict get $trim vcal]
@@ -97,7 +58,11 @@ set settle_us [dict get $settle settle_us]
 # bottom plates of the half-range capacitors come down to vss only in about 1 ms, and an
 # operating point puts them there at once, which at tt moved the 8 MHz tone by 15 dB.
 set initial [open main_tran_ic.inc w]
-dict for {node value} [last_state main_powerup_state.txt] {
+set state [amaf::filter::read_last_point main_powerup_state.txt]
+set state [dict filter $state script {node value} {
+    expr {[string match xdut.* $node] || $node in {outp outn vin vref vcal range}}
+}]
+dict for {node value} $state {
     puts $initial ".ic v($node)=$value"
 }
 close $initial

@@ -87,16 +87,18 @@ extraction, and the other blocks are schematics with estimated wire loads.
 .. include:: datasheet_results.rst
 
 The filter, main and dgdp rows use parts trimmed at 3.3 V and 27 C and measured at the corner
-with Vcal held. The model rows use a fixed Vcal of 1.625 V (see Model). Untrimmed, at
-Vcal = 1.625 V, the cutoff spreads from 4.50 MHz (ss_hot) to 6.73 MHz (ff_cold). After the trim
-it lies between 5.81 and 5.94 MHz in full range and between 2.96 and 3.04 MHz in half range at
-the four corners, and between 5.878 and 5.886 MHz over the eight mismatch samples.
+with Vcal held. The main rows read the part once its output common mode has settled after the
+supply ramp, 8.9 to 14.7 us after it (row main_settle). The model rows use a fixed Vcal of
+1.625 V (see Model). Untrimmed, at Vcal = 1.625 V, the cutoff spreads from 4.70 MHz (ss_hot) to
+7.01 MHz (ff_cold). After the trim it lies between 5.82 and 5.94 MHz in full range and between
+2.89 and 2.97 MHz in half range at the four corners, and between 5.886 and 5.893 MHz over the
+eight mismatch samples.
 
-The stretch rows are not all met. Ripple is within 0.25 dB at three corners and 0.253 dB at
-ff_cold. Differential gain is 1.04 % and differential phase 0.69 degree at tt, against 0.5 each.
-With the transconductor's cubic term (0.033 per V\ :sup:`2` at tt) the model gives 0.67 % and
-0.61 degree at Vcal = 1.625 V. That run is not at the trimmed Vcal, so how much of the
-transistor figures the cubic term explains is not settled.
+The stretch rows are not all met. Ripple is within 0.25 dB at three corners and 0.272 dB at
+ff_cold. Differential gain is 1.03 % and differential phase 0.73 degree at tt, against 0.5 each.
+The model with the transconductor's third- and fifth-order terms gives 0.92 % and 0.58 degree
+at the trimmed Vcal (``doc/model.rst``), so the cells' odd-order terms, which the video level's
+offset on every ladder node turns into even-order distortion, make up most of both.
 
 .. image:: datasheet_response.png
 
@@ -119,7 +121,7 @@ each step against the 100 kHz gain and proceeds as follows:
   the trimmed code;
 - where the code's window ends short of the target, the neighbouring code is solved too and the
   nearer result is kept;
-- a trim took 3 to 7 measurements in the sign-off run, and it prints one line a step (Vcal,
+- a trim took 5 to 9 measurements in the sign-off run, and it prints one line a step (Vcal,
   code, fine level, cutoff).
 
 .. image:: datasheet_tuning.png
@@ -129,7 +131,7 @@ comparator thresholds, each code's Gm from the extracted cell and a residue span
 steps), with Vcal swept over the whole pin range at each corner. The shaded band is the
 specification's window of 5.88 MHz within 4 %. Every corner reaches it inside the pin range,
 the slow corners near the top of it. The transistor trims of the sign-off run chose Vcal
-1.835 V at tt (code 5), 2.375 V at ss_hot and ss_cold (code 7) and 1.340 V at ff_cold (code 3).
+1.676 V at tt (code 4), 2.195 V at ss_hot and ss_cold (code 6) and 1.197 V at ff_cold (code 2).
 
 Each code selects a set of degeneration branches. The code lines reach the switch gates
 through a 100 kohm and 1 pF low-pass (about 140 ns). The static CMOS encoder passes through
@@ -207,11 +209,11 @@ Model
 -----
 
 The Verilog-A model (``model/amaf.va``, compiled by OpenVAF) writes the ladder's state
-equations with each cell's Gm(s) = gm (1 + s/wz)/(1 + s/wp) acting on v - a3 v^3, and each
-node's capacitance as the transistor filter has it, parasitics included. The model bench takes
-gm, the zero and pole, a3 and the output conductance from the extracted amaf_gm at the code and
-fine level of Vcal = 1.625 V, and the node capacitances from the whole transistor filter in both
-ranges. It then compares the model's cutoff with the transistor filter's at that Vcal, without a
+equations with each cell's Gm(s) = gm (1 + s/wz)/(1 + s/wp) acting on v - a3 v^3 - a5 v^5, and
+each node's capacitance as the transistor filter has it, parasitics included. The model bench
+takes gm, the zero and pole, a3, a5 and the output conductance from the extracted amaf_gm at
+the code and fine level of Vcal = 1.625 V, and the node capacitances from one S-parameter
+analysis of the whole transistor filter in each range. It then compares the model's cutoff with the transistor filter's at that Vcal, without a
 trim. Row model_fc holds the worse of the two ranges.
 
 Views
@@ -231,8 +233,8 @@ Views
      - amaf_gm drawn in Magic from the kit's generators; DRC, LVS and extraction
    * - Verilog-A model
      - ``model/amaf.va``
-     - the ladder's state equations with each cell's Gm(s) and cubic term, parameters from the
-       extracted amaf_gm at each corner; long records
+     - the ladder's state equations with each cell's Gm(s) and third- and fifth-order terms,
+       parameters from the extracted amaf_gm at each corner; long records
    * - RTL
      - ``rtl/amaf_enc.sv``
      - the encoder's function, checked against the transistor encoder on all 128 words
