@@ -174,11 +174,12 @@ rows are those of ``signoff/amaf.toml``, tests are under ``tests/``.
      - medium
      - Numerical, not a fast event: the named node stood still at the stop, and the stop moved or
        went away with the step, order, gmin or method. The ramp bench integrates with backward
-       Euler, and every simulation carries rshunt=1e12.
-     - ``make ramps`` (record ``doc/startup_ramps.rst``: the 1 us, 1 ms and 10 ms ramps reach
-       code 4 at every corner with vbg as after the short ramps; the 10 ms ramp's common-mode
-       figures are marked not valid there and stay on ``signoff/pending``, see the failure note
-       on the 10 ms ramp); row startup stays on the short bench.
+       Euler on the Sparse solver (the 10 ms ramp stopped under KLU at ss_cold), and every
+       simulation carries rshunt=1e12.
+     - ``make ramps`` (record ``doc/startup_ramps.rst``): the 1 us, 1 ms and 10 ms ramps reach
+       code 4 at every corner with vbg as after the short ramps, and after the 10 ms ramp the
+       output common mode sits at 1.5928 to 1.6313 V, settled before the supply reached its
+       final value. Row startup stays on the short bench.
    * - F8
      - ``make filter-tt`` stopped on a fresh machine for want of scipy.
      - medium

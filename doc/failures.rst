@@ -518,4 +518,7 @@ KLU stopped the 10 ms supply ramp at ss_cold
 With ``klu`` in the sign-off options, ``make ramps`` on commit 84a3376 stopped the 10 ms ramp at
 ss_cold 1.95 ms into the run with "timestep too small" at xdut.xbias.vbn. The supply ramp decks
 now select Sparse again. Under Sparse the same ramp had run through at every corner on commit
-e3ebf4c, with the earlier ladder capacitors.
+e3ebf4c, with the earlier ladder capacitors. The record ``doc/startup_ramps.rst`` has every
+corner's 10 ms ramp with its common mode: at tt and ss_hot from the runs under KLU, which ran
+through, and at ss_cold and ff_cold from runs under Sparse (commit fd250dc), on the same
+circuit.
