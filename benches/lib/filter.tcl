@@ -557,3 +557,12 @@ proc amaf::filter::noise {tag vcal} {
 }
     return [file join [amaf::bench::workdir] $tag.txt]
 }
+
+# Nodesets of a power-up transient at the corner with Vcal held, for benches that write their
+# own decks.
+proc amaf::filter::power_up_nodesets {tag vcal range} {
+    power_down
+    set nodes [seed $tag $vcal {} $range]
+    code_of $nodes [amaf::bench::env SIGNOFF_VDD]
+    write_nodesets ${tag}_seed $nodes
+}
