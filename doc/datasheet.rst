@@ -72,7 +72,7 @@ their keepers, which takes about 1 ms at tt and about 2.5 ms at ss_cold. A range
 than that moves the output common mode further than in normal operation (to about 0.83 V for
 0.4 us at tt within the first millisecond, in a run of the range deck with the range pin low
 from power-up, outside signoff, before the keepers got their own gate line). With the first range change 5 ms after power-up the
-common mode moves by 6.3 to 8.2 mV and is back within 5 mV in under 0.011 us at the four corners
+common mode moves by 6.6 to 8.5 mV and is back within 5 mV in under 0.012 us at the four corners
 (``doc/range_powerup.rst``, from ``make range-powerup``).
 
 Results
@@ -137,8 +137,8 @@ Each code selects a set of degeneration branches. The code lines reach the switc
 through a 100 kohm and 1 pF low-pass (about 140 ns). The static CMOS encoder passes through
 other codes, 000 among them, for 1 to 3 ns at a thermometer step, and the low-pass keeps such an
 excursion below 3 % of the supply at the gates. A code step in a running filter (Vcal from 1.45 to 1.55 V, code 3 to 4, with a 1 MHz tone of
-about 44 mV at the output) moves the output by 0.88 to 1.74 mV while the residue loop settles,
-and the output is back within 1 % of the tone in 0.61 to 1.13 us at the four corners
+about 44 mV at the output) moves the output by 0.83 to 1.62 mV while the residue loop settles,
+and the output is back within 1 % of the tone in 0.60 to 1.11 us at the four corners
 (``doc/code_step.rst``, from ``make code-step``).
 
 Linearity and group delay
@@ -146,55 +146,63 @@ Linearity and group delay
 
 The transconductor alone meets thd_gm at 0.6 Vpp differential at every corner, code and fine
 level (results table). The filter's own THD against input level comes from the Verilog-A model,
-whose third-order coefficient a3 is fitted to the extracted cell at each corner (records in
-``doc/model_records.rst``, from ``make model-records``).
+whose third- and fifth-order coefficients a3 and a5 are fitted to the extracted cell at each
+corner, at each corner's trimmed Vcal (records in ``doc/model_records.rst``, from
+``make model-records``). The crosses are the transistor filter at 1 Vpp from the same records.
 
 .. image:: datasheet_thd.png
 
-The group delay at 100 kHz and its spread over the passband (to 5 MHz in full range, to 2.5 MHz
-in half range) come from the same records. They are taken at Vcal = 1.625 V rather than at the
-trimmed cutoff, so at the slow corners, whose cutoff there is near 4.5 MHz, the spread includes
-the band edge. The figures below are the model's, from ``make model-records`` on commit
-f751e3e.
+The video level puts a differential offset on every ladder node, and the cells' odd-order terms
+turn it into second harmonic, so the distortion grows with the level. At 1 Vpp the model reads
+14 to 29 % below the transistor filter about vref, because it leaves out the input amplifier's
+own second harmonic, and 3 to 15 % above it about vref + 0.15 V. The figures below are the
+model's, and the THD at 1 Vpp is given for both, from ``make model-records`` on commit f677f62.
+The group delay is taken at 100 kHz, and its spread over the passband to 5 MHz in full range and
+to 2.5 MHz in half range.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - THD, 0.5 Vpp (%)
-     - THD, 1 Vpp (%)
+     - THD, 0.5 Vpp, model (%)
+     - THD, 1 Vpp, model (%)
+     - THD, 1 Vpp, transistors (%)
      - Delay, full (ns)
      - Spread, full (ns)
      - Delay, half (ns)
      - Spread, half (ns)
    * - tt
-     - 0.016
-     - 0.065
-     - 91
-     - 205
-     - 178
-     - 322
+     - 0.018
+     - 0.079
+     - 0.099
+     - 84
+     - 102
+     - 168
+     - 207
    * - ss_hot
-     - 0.014
-     - 0.055
-     - 111
-     - 366
-     - 217
-     - 710
-   * - ss_cold
      - 0.021
-     - 0.085
-     - 109
-     - 360
-     - 213
-     - 697
+     - 0.089
+     - 0.104
+     - 85
+     - 117
+     - 171
+     - 246
+   * - ss_cold
+     - 0.030
+     - 0.131
+     - 0.159
+     - 83
+     - 97
+     - 167
+     - 204
    * - ff_cold
      - 0.015
-     - 0.062
-     - 74
-     - 48
-     - 144
-     - 88
+     - 0.065
+     - 0.091
+     - 84
+     - 96
+     - 166
+     - 187
 
 Half range
 ----------

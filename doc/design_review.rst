@@ -203,9 +203,9 @@ rows are those of ``signoff/amaf.toml``, tests are under ``tests/``.
      - The trimmed cutoff's drift over temperature was not shown, and the half range was seen to
        drift further than the full one (-2.6 % against -1.6 % at ff, wcs, 70 C, 3.6 V).
      - medium
-     - None beyond R3's. The record shows -1.17 to -1.47 % from 27 to 70 C in full range and
-       -1.21 to -1.34 % in half range, beyond the 1.0 % that R3 allotted to temperature, while
-       rows fc_full and fc_half still hold at ss_hot (5.817 and 2.957 MHz).
+     - None beyond R3's. The record shows -1.24 to -1.49 % from 27 to 70 C in full range and
+       -1.23 to -1.36 % in half range, beyond the 1.0 % that R3 allotted to temperature, while
+       rows fc_full and fc_half still hold at ss_hot (5.815 and 2.885 MHz).
      - ``make drift`` (record ``doc/temperature_drift.rst``), helper ``drift_pct`` in
        ``tests/test_drift.py``.
    * - F12
@@ -228,8 +228,8 @@ rows are those of ``signoff/amaf.toml``, tests are under ``tests/``.
      - low
      - The keepers stay at 18 nA, since a faster keeper costs phase in every run; the datasheet
        asks for 5 ms between power-up and the first range change.
-     - ``make range-powerup`` (record ``doc/range_powerup.rst``): 6.3 to 8.2 mV and under
-       0.011 us at the four corners with the edge 5 ms after power-up.
+     - ``make range-powerup`` (record ``doc/range_powerup.rst``): 6.6 to 8.5 mV and under
+       0.012 us at the four corners with the edge 5 ms after power-up.
    * - K1
      - The bottom-plate keepers had their gates on the cells' bias diodes. Their gate
        capacitance passed the plates' signal (19 mV per volt of input at 4.43 MHz) into every
@@ -249,8 +249,8 @@ rows are those of ``signoff/amaf.toml``, tests are under ``tests/``.
        (``circuits/amaf_tune.spice``).
      - ``make code-step`` (record ``doc/code_step.rst``): at tt the encoder's own outputs showed
        codes 7, 5 and 4 for under 0.1 ns while the gate lines crossed over smoothly in about
-       150 ns. The output moved by 0.88 to 1.74 mV on a 44 mV tone at the four corners and
-       settled within 1 % in 0.61 to 1.13 us; at tt, with the step at 14 us, it moved by
+       150 ns. The output moved by 0.83 to 1.62 mV on a 44 mV tone at the four corners and
+       settled within 1 % in 0.60 to 1.11 us; at tt, with the step at 14 us, it moved by
        1.16 mV against 1.21 mV before the low-pass.
    * - V2
      - The RTL of the encoder must have the transistor encoder's function on all 128 input
