@@ -378,3 +378,14 @@ rows are those of ``signoff/amaf.toml``, tests are under ``tests/``.
        untrimmed cutoff at tt rose from 5.465 to 5.699 MHz, nearer the trim's target.
      - Rows fc_full, fc_half and their mismatch rows (filter bench), row model_fc. The filter
        bench at tt gave 5.8911 and 2.9394 MHz (ratio 2.004) on commit c621ea5.
+   * - Q1
+     - Records older than the circuit: ``doc/corner_crossings.rst`` had been made on commit
+       2c20d92, before the keepers got their own gate line, and the 10 ms supply ramp's output
+       common mode had no valid figure.
+     - medium
+     - Every record outside CI was made again on the ladder capacitors of case H1, which no
+       later commit changed: the corner crossings, the drift, the second capacitors, the code
+       step and the range change after power-up on commit 75174d1, the model records on
+       commit f677f62, the gm bench's 30 samples on commit 678aa2a, and the supply ramps on
+       commits 84a3376 and fd250dc, where every corner's 10 ms ramp now has its common mode.
+     - The records in ``doc/``, each naming the run and commit that made it.
