@@ -5,7 +5,7 @@ The plan's review, made before design, worked concrete cases through it and ran 
 simulation (R1 to R9). A second reading of the plan and the specification added cases S1 to S3,
 and the first transistor runs and the trim's own tests added D1 and D2. A review that ran the
 first cut's netlists at every corner, at crossings and under mismatch added F1 to F12, and the
-drawn transconductor added L1, a range change soon after power-up P1, and the keepers' gate line K1. The encoder's views added V1 and V2, and the Verilog-A model M1 and M2. Every case is kept below with what covers it now. Benches and
+drawn transconductor added L1, a range change soon after power-up P1, and the keepers' gate line K1. The encoder's views added V1 and V2, and the Verilog-A model M1 and M2. A third review, which ran the extracted filter, added the main bench's record after settling and the slow start (T1, T2), the gm bench's stopped sample and fine levels (G1, G2), the model's level-dependent distortion and its records at the trimmed Vcal (M3, M4), the half range (H1) and the records made again (Q1). Every case is kept below with what covers it now. Benches and
 rows are those of ``signoff/amaf.toml``, tests are under ``tests/``.
 
 .. list-table::
